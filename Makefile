@@ -1,0 +1,54 @@
+#=============================================================================
+# Makefile   build, main job and tests of rattle-rect
+#=============================================================================
+
+SHELL      := /bin/bash
+TCLSH      ?= tclsh
+YOSYS      ?= yosys
+SIGNOFF    ?= signoff
+KIT_SPICE  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+GMID       := build/gmid/nfet_01v8.tsv build/gmid/pfet_01v8.tsv build/gmid/nfet_01v8_lvt.tsv
+CTRL       := build/rtl/rr_ctrl.spice
+
+.PHONY: all build gmid rtl pce test unit signoff clean
+
+#--- main job --------------------------------------------------------------------
+all: build pce
+
+build: gmid rtl
+
+pce: build
+	$(SIGNOFF) sim signoff/rattle.toml pce --corner tt --at vpk=2.0 --out build/signoff/pce
+
+#--- gm/ID tables ----------------------------------------------------------------
+gmid: $(GMID)
+
+$(GMID) &: gmid/sweep.tcl gmid/gmid.tcl
+	$(TCLSH) gmid/sweep.tcl build/gmid
+
+#--- logic as kit cells ----------------------------------------------------------
+rtl: $(CTRL)
+
+build/rtl/rr_ctrl.json: rtl/rr_ctrl.sv scripts/synth.tcl
+	mkdir -p build/rtl
+	SYNTH_OUT=build/rtl TMPDIR=/tmp $(YOSYS) -q -l build/rtl/synth.log -c scripts/synth.tcl
+
+$(CTRL): build/rtl/rr_ctrl.json scripts/ctrl_spice.tcl
+	$(TCLSH) scripts/ctrl_spice.tcl $< $(KIT_SPICE) $@
+
+#--- tests -------------------------------------------------------------------------
+test: unit signoff
+
+unit: build
+	bash tests/run.sh
+
+signoff: build
+	status=0; \
+	for config in $(CONFIGS); do \
+		$(SIGNOFF) run $$config || status=1; \
+	done; \
+	exit $$status
+
+clean:
+	rm -rf build

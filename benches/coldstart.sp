@@ -1,0 +1,40 @@
+* coldstart   power-good from empty storage
+*=============================================================================
+* coldstart.sp   cold start from empty storage, enable left high
+*=============================================================================
+
+.param vpk   = 2.0
+.param freq  = 100k
+.param tstop = 320u
+
+.include parts/harvest.sp
+
+*--- storage, load, driver off -----------------------------------------------------
+cst    vst   0     10n  ic=0
+rload  vout  0     20k
+vdrv   drv   0     0
+
+.tran 10n {tstop} 0 50n uic
+
+.control
+save v(vst) v(pg) v(rdy) v(xdut.por_n) v(xdut.act)
+* A run whose pg has risen has nothing more to show, so it stops there.
+stop when v(pg) > 1.0
+run
+let half   = 0.5 * v(vst)
+let pgd    = v(pg) - half
+let pord   = v(xdut.por_n) - half
+let actd   = v(xdut.act) - half
+meas tran t_pg    when pgd=0  rise=1
+meas tran t_por   when pord=0 rise=1
+meas tran vpor_v  find v(vst) when pord=0 rise=1
+meas tran vpass_v find v(vst) when actd=0 rise=1
+* pg high before rdy, once the logic can hold a state
+let early    = (v(pg) gt half) and (v(rdy) lt half) and (v(vst) gt 0.6)
+let pg_early = vecmax(early)
+let t_pg_us  = t_pg * 1e6
+let t_por_us = t_por * 1e6
+print t_pg_us t_por_us pg_early
+.endc
+
+.end

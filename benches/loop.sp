@@ -1,0 +1,60 @@
+* loop   turn-ons per cycle of each active diode
+*=============================================================================
+* loop.sp   active-diode loops of the whole macro, storage near active
+*=============================================================================
+
+.param vpk    = 2.0
+.param freq   = 100k
+.param tstart = 30u
+.param tstop  = 70u
+.csparam tstart = {tstart}
+.csparam tstop  = {tstop}
+.csparam freq   = {freq}
+
+.include parts/harvest.sp
+
+*--- storage, load, driver off -----------------------------------------------------
+* The load sits on storage, so the loops run at full load from the first
+* comparator cycle without waiting for power-good.
+cst    vst   0     10n  ic={vpk - 0.16}
+rload  vst   0     20k
+vdrv   drv   0     0
+
+.tran 10n {tstop} 0 20n uic
+
+.control
+save v(vst) v(inp) v(inn) v(xdut.xcore.gp) v(xdut.xcore.gn)
+run
+let t      = time
+let n      = length(t)
+let inside = t[1,n-1] ge tstart
+let cycles = (tstop - tstart) * freq
+
+* falling crossings of each gate through half storage
+let onp   = v(xdut.xcore.gp) lt (0.5 * v(vst))
+let onn   = v(xdut.xcore.gn) lt (0.5 * v(vst))
+let risep = (onp[1,n-1] gt onp[0,n-2]) and inside
+let risen = (onn[1,n-1] gt onn[0,n-2]) and inside
+let turnons_p = mean(risep) * length(risep) / cycles
+let turnons_n = mean(risen) * length(risen) / cycles
+* the row judges every value printed under its name, so both sides are printed
+let turnons_per_cycle = turnons_p
+print turnons_per_cycle
+let turnons_per_cycle = turnons_n
+print turnons_per_cycle
+
+* threshold and delays on side P
+let dp    = v(inp) - v(vst)
+let gpd   = v(xdut.xcore.gp) - 0.5 * v(vst)
+meas tran t_up   when dp=0  rise=1 td=$&tstart
+meas tran t_on   when gpd=0 fall=1 td=$&tstart
+meas tran t_down when dp=0  fall=1 td=$&t_on
+meas tran t_off  when gpd=0 rise=1 td=$&t_on
+meas tran vth_v  find dp when gpd=0 rise=1 td=$&t_on
+let ton_ns  = (t_on - t_up) * 1e9
+let toff_ns = (t_off - t_down) * 1e9
+let vth_mv  = vth_v * 1000
+print turnons_p turnons_n ton_ns toff_ns vth_mv
+.endc
+
+.end

@@ -1,0 +1,40 @@
+* pce   power conversion efficiency of rr_top
+*=============================================================================
+* pce.sp   whole-macro PCE over settled source cycles
+*=============================================================================
+
+.param vpk    = 2.0
+.param freq   = 100k
+.param tstart = 100u
+.param tstop  = 200u
+.param tmid   = {(tstart + tstop) / 2}
+.csparam tstart = {tstart}
+.csparam tstop  = {tstop}
+.csparam tmid   = {tmid}
+
+.include parts/harvest.sp
+
+*--- storage, load, driver off -----------------------------------------------------
+* Storage starts near its active value, so only the wake-up precedes the window.
+cst    vst   0     10n  ic={vpk - 0.16}
+rload  vout  0     20k
+vdrv   drv   0     0
+
+.tran 10n {tstop} 0 50n uic
+
+.control
+save v(inp) v(inn) v(vst) v(vout) i(vs)
+run
+let pin  = (v(inp) - v(inn)) * (-i(vs))
+let pout = v(vout) * v(vout) / 20k
+meas tran pin_w   avg pin    from=$&tstart to=$&tstop
+meas tran pout_w  avg pout   from=$&tstart to=$&tstop
+meas tran vst_v   avg v(vst) from=$&tstart to=$&tstop
+meas tran vfirst  avg v(vst) from=$&tstart to=$&tmid
+meas tran vlast   avg v(vst) from=$&tmid   to=$&tstop
+let pce_pct   = 100 * pout_w / pin_w
+let settle_mv = 1000 * (vlast - vfirst)
+print pce_pct settle_mv
+.endc
+
+.end

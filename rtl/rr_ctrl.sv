@@ -1,0 +1,62 @@
+//=============================================================================
+// rr_ctrl.sv   enable, wake-up and power-good sequencing
+//=============================================================================
+
+module rr_ctrl (
+    input  logic por_n,
+    input  logic en,
+    input  logic clk,
+    input  logic ok,
+    input  logic pgr,
+    output logic run,
+    output logic mon,
+    output logic act,
+    output logic pg,
+    output logic rdy
+);
+
+    logic [1:0] count;
+    logic       rdy_late;
+    logic       rdy_mid;
+
+    //--- run -----------------------------------------------------------------
+    assign run = en & por_n;
+
+    //--- act -----------------------------------------------------------------
+    // Cleared at once by run, set by the first clk after the bias is ok, so the
+    // comparators take over at a known phase of the source.
+    always_ff @(posedge clk or negedge run)
+        if (!run)
+            act <= 1'b0;
+        else if (ok)
+            act <= 1'b1;
+
+    //--- wake-up counter -----------------------------------------------------
+    // Storage sags below the monitor's threshold in power-down, so pg follows
+    // the monitor only from the fourth clk edge after act.
+    always_ff @(posedge clk or negedge act)
+        if (!act) begin
+            count <= 2'd0;
+            rdy   <= 1'b0;
+        end else begin
+            if (count != 2'd3)
+                count <= count + 2'd1;
+            if (count == 2'd3)
+                rdy <= 1'b1;
+        end
+
+    //--- power-good latch ----------------------------------------------------
+    // A kit latch with its own reset, so that POR clears pg directly and not
+    // through the gate's logic, where por_n rising could race the gate closing.
+    sky130_fd_sc_hd__dlrtp_1 pg_latch (.D(pgr), .GATE(rdy), .RESET_B(por_n), .Q(pg));
+
+    //--- monitor enable ------------------------------------------------------
+    // rdy falls after run, and the latch closes on rdy, so mon must outlast rdy.
+    // Two kit delay cells hold the monitor and its bias on until the latch has
+    // closed; otherwise pgr falling first would be captured.
+    sky130_fd_sc_hd__dlygate4sd3_1 delay_first  (.A(rdy),     .X(rdy_mid));
+    sky130_fd_sc_hd__dlygate4sd3_1 delay_second (.A(rdy_mid), .X(rdy_late));
+
+    assign mon = run | rdy_late;
+
+endmodule
