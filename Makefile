@@ -11,7 +11,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GMID       := build/gmid/nfet_01v8.tsv build/gmid/pfet_01v8.tsv build/gmid/nfet_01v8_lvt.tsv
 CTRL       := build/rtl/rr_ctrl.spice
 
-.PHONY: all build gmid rtl pce test unit signoff clean
+.PHONY: all build gmid rtl pce test unit signoff clean powerloss
 
 #--- main job --------------------------------------------------------------------
 all: build pce
@@ -52,3 +52,10 @@ signoff: build
 
 clean:
 	rm -rf build
+
+#--- recorded runs -----------------------------------------------------------------
+# Input removed in power-down until POR, then restored; the result is kept in doc/runs.
+powerloss: build
+	mkdir -p doc/runs
+	$(SIGNOFF) sim signoff/rattle.toml powerloss --corner tt --out build/signoff/powerloss \
+		| tee doc/runs/powerloss_tt.txt

@@ -9,15 +9,15 @@
 
 .include parts/harvest.sp
 
-*--- storage, load, driver off -----------------------------------------------------
+*--- storage, load, MCU idle -----------------------------------------------------
 cst    vst   0     10n  ic=0
 rload  vout  0     20k
-vdrv   drv   0     0
+vcmd   cmd   0     1.8
 
 .tran 10n {tstop} 0 50n uic
 
 .control
-save v(vst) v(pg) v(rdy) v(xdut.por_n) v(xdut.act)
+save v(vst) v(pg) v(rdy) v(xdut.por_n) v(xdut.act) v(xdut.ok)
 * A run whose pg has risen has nothing more to show, so it stops there.
 stop when v(pg) > 1.0
 run
@@ -32,9 +32,12 @@ meas tran vpass_v find v(vst) when actd=0 rise=1
 * pg high before rdy, once the logic can hold a state
 let early    = (v(pg) gt half) and (v(rdy) lt half) and (v(vst) gt 0.6)
 let pg_early = vecmax(early)
+* act set before the bias reports ok
+let actearly  = (v(xdut.act) gt half) and (v(xdut.ok) lt half) and (v(vst) gt 0.6)
+let act_early = vecmax(actearly)
 let t_pg_us  = t_pg * 1e6
 let t_por_us = t_por * 1e6
-print t_pg_us t_por_us pg_early
+print t_pg_us t_por_us pg_early act_early
 .endc
 
 .end

@@ -13,12 +13,12 @@
 
 .include parts/harvest.sp
 
-*--- storage, load, driver off -----------------------------------------------------
+*--- storage, load, MCU idle -----------------------------------------------------
 * The load sits on storage, so the loops run at full load from the first
 * comparator cycle without waiting for power-good.
 cst    vst   0     10n  ic={vpk - 0.16}
 rload  vst   0     20k
-vdrv   drv   0     0
+vcmd   cmd   0     1.8
 
 .tran 10n {tstop} 0 20n uic
 
@@ -48,7 +48,10 @@ let dp    = v(inp) - v(vst)
 let gpd   = v(xdut.xcore.gp) - 0.5 * v(vst)
 meas tran t_up   when dp=0  rise=1 td=$&tstart
 meas tran t_on   when gpd=0 fall=1 td=$&tstart
-meas tran t_down when dp=0  fall=1 td=$&t_on
+* in - vst dips below zero just after turn-on, so the reversal is searched
+* for from 500 ns after it
+let t_search = t_on + 500n
+meas tran t_down when dp=0  fall=1 td=$&t_search
 meas tran t_off  when gpd=0 rise=1 td=$&t_on
 meas tran vth_v  find dp when gpd=0 rise=1 td=$&t_on
 let ton_ns  = (t_on - t_up) * 1e9

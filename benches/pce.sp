@@ -14,11 +14,11 @@
 
 .include parts/harvest.sp
 
-*--- storage, load, driver off -----------------------------------------------------
+*--- storage, load, MCU idle -----------------------------------------------------
 * Storage starts near its active value, so only the wake-up precedes the window.
 cst    vst   0     10n  ic={vpk - 0.16}
 rload  vout  0     20k
-vdrv   drv   0     0
+vcmd   cmd   0     1.8
 
 .tran 10n {tstop} 0 50n uic
 

@@ -20,14 +20,13 @@
 cst    vst   0     10n  ic={vpk - 0.16}
 rload  vout  0     20k
 
-*--- enable: pulled low at tpd, released at twake ----------------------------------
-* The driver's gate swings to the MCU rail with a 20 ns edge.
-vdrv   drv   0     pwl(0 0  {tpd} 0  {tpd + 20n} 1.8  {twake} 1.8  {twake + 20n} 0)
+*--- MCU: power-down at tpd, wake-up at twake -------------------------------------
+vcmd   cmd   0     pwl(0 1.8  {tpd} 1.8  {tpd + 20n} 0  {twake} 0  {twake + 20n} 1.8)
 
 .tran 10n {tstop} 0 50n uic
 
 .control
-save v(vst) v(pg)
+save v(vst) v(pg) v(xdut.ens) v(cmd)
 run
 let tact0 = tpd - period
 let tpd0  = twake - period
@@ -38,9 +37,12 @@ meas tran vpd_v   avg v(vst) from=$&tpd0  to=$&twake
 meas tran vpd_pre avg v(vst) from=$&tpd1  to=$&tpd0
 meas tran vwake_v avg v(vst) from=$&tend0 to=$&tstop
 meas tran pg_min_v min v(pg) from=$&tact0 to=$&tstop
+let ensd = v(xdut.ens) - 0.5 * v(vst)
+meas tran t_ens when ensd=0 rise=1 td=$&twake
+let t_ens_us = (t_ens - twake) * 1e6
 let err_pct     = 100 * abs(vwake_v - vact_v) / vact_v
 let vpd_drift_mv = 1000 * (vpd_v - vpd_pre)
-print err_pct vpd_drift_mv
+print err_pct vpd_drift_mv t_ens_us
 .endc
 
 .end

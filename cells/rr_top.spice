@@ -8,8 +8,9 @@
 xcore   inp inn vst gnd ibp ibn run act            rr_core
 
 *--- always on -----------------------------------------------------------------
-xpor    vst gnd por_n                              rr_por
-xenin   vst gnd en ens                             rr_enin
+* The POR's always-on reference also feeds the enable pull-up.
+xpor    vst gnd por_n ipu                          rr_por
+xenin   vst gnd ipu en ens                         rr_enin
 
 *--- bias, monitor, clock --------------------------------------------------------
 * The bias follows mon, not run, so the monitor's current lasts until the
@@ -31,6 +32,7 @@ cw_ok     ok     gnd  5f
 cw_pgr    pgr    gnd  5f
 cw_por    por_n  gnd  10f
 cw_ens    ens    gnd  5f
+cw_ipu    ipu    gnd  5f
 cw_ibp    ibp    gnd  10f
 cw_ibn    ibn    gnd  10f
 cw_ibm    ibm    gnd  10f

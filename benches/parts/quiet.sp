@@ -4,6 +4,7 @@
 
 .include ../../cells/rr_top.spice
 .include ../../cells/rr_core.spice
+.include ../../build/rtl/rr_ctrl.spice
 
 *--- storage from a supply, ramped for a defined reset -------------------------------
 vsup   supply 0    pwl(0 0  10u {vdd})

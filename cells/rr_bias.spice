@@ -1,0 +1,99 @@
+*=============================================================================
+* rr_bias.spice   beta-multiplier bias with start-up and ok
+*=============================================================================
+
+.subckt rr_bias vst gnd run ibp ibn ibm ok
+
+*--- run inverter ------------------------------------------------------------
+* switch: logic inverter, minimum size
+xmrp  runb  run   vst   vst   sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
+xmrn  runb  run   gnd   gnd   sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
+
+*--- core, PMOS side ---------------------------------------------------------
+* gm/ID 18, L 0.5 um, ID 100 nA: |VGS| below 0.9 V at ss_cold leaves MN1 its drain headroom at 1.0 V
+xmp1  vgp   vgp   vst   vst   sky130_fd_pr__pfet_01v8  w=13.33 l=0.5   ad=3.866  as=3.866  pd=27.24  ps=27.24
+
+* gm/ID 22.5, L 0.5 um, ID 12.5 nA: eight units of MP1, body at own source
+xmp2a vgn   vgp   vr    vr    sky130_fd_pr__pfet_01v8  w=13.33 l=0.5   ad=3.866  as=3.866  pd=27.24  ps=27.24
+xmp2b vgn   vgp   vr    vr    sky130_fd_pr__pfet_01v8  w=13.33 l=0.5   ad=3.866  as=3.866  pd=27.24  ps=27.24
+xmp2c vgn   vgp   vr    vr    sky130_fd_pr__pfet_01v8  w=13.33 l=0.5   ad=3.866  as=3.866  pd=27.24  ps=27.24
+xmp2d vgn   vgp   vr    vr    sky130_fd_pr__pfet_01v8  w=13.33 l=0.5   ad=3.866  as=3.866  pd=27.24  ps=27.24
+xmp2e vgn   vgp   vr    vr    sky130_fd_pr__pfet_01v8  w=13.33 l=0.5   ad=3.866  as=3.866  pd=27.24  ps=27.24
+xmp2f vgn   vgp   vr    vr    sky130_fd_pr__pfet_01v8  w=13.33 l=0.5   ad=3.866  as=3.866  pd=27.24  ps=27.24
+xmp2g vgn   vgp   vr    vr    sky130_fd_pr__pfet_01v8  w=13.33 l=0.5   ad=3.866  as=3.866  pd=27.24  ps=27.24
+xmp2h vgn   vgp   vr    vr    sky130_fd_pr__pfet_01v8  w=13.33 l=0.5   ad=3.866  as=3.866  pd=27.24  ps=27.24
+
+*--- core resistor -----------------------------------------------------------
+* 1.05 Mohm sets 100 nA, more than n*UT*ln(8)/ID because MP1 is in moderate inversion
+xr1a  vst   vr1   gnd   sky130_fd_pr__res_high_po  w=0.35  l=150
+xr1b  vr1   vr2   gnd   sky130_fd_pr__res_high_po  w=0.35  l=150
+xr1c  vr2   vr3   gnd   sky130_fd_pr__res_high_po  w=0.35  l=150
+xr1d  vr3   vr4   gnd   sky130_fd_pr__res_high_po  w=0.35  l=150
+xr1e  vr4   vr5   gnd   sky130_fd_pr__res_high_po  w=0.35  l=150
+xr1f  vr5   vr6   gnd   sky130_fd_pr__res_high_po  w=0.35  l=150
+xr1g  vr6   vr    gnd   sky130_fd_pr__res_high_po  w=0.35  l=150
+
+*--- core, NMOS side ---------------------------------------------------------
+* gm/ID 18, L 8 um, ID 100 nA
+xmn2  vgn   vgn   gnd   gnd   sky130_fd_pr__nfet_01v8  w=1.062 l=8     ad=0.308  as=0.308  pd=2.70   ps=2.70
+* gm/ID 18, L 8 um, ID 100 nA
+xmn1  vgp   vgn   gnd   gnd   sky130_fd_pr__nfet_01v8  w=1.062 l=8     ad=0.308  as=0.308  pd=2.70   ps=2.70
+
+*--- outputs -----------------------------------------------------------------
+* gm/ID 18, L 0.5 um, ID 100 nA: copies of MP1
+xmpop opp   vgp   vst   vst   sky130_fd_pr__pfet_01v8  w=13.33 l=0.5   ad=3.866  as=3.866  pd=27.24  ps=27.24
+xmpon opn   vgp   vst   vst   sky130_fd_pr__pfet_01v8  w=13.33 l=0.5   ad=3.866  as=3.866  pd=27.24  ps=27.24
+xmpom opm   vgp   vst   vst   sky130_fd_pr__pfet_01v8  w=13.33 l=0.5   ad=3.866  as=3.866  pd=27.24  ps=27.24
+
+* The outputs stay off until ok, because a consumer comparing against a few
+* nA of bias would act on a threshold that has collapsed.
+* switch: on at ok high, about 1 mV at 100 nA
+xmsp  ibp   okn   opp   vst   sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
+xmsn  ibn   okn   opn   vst   sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
+xmsm  ibm   okn   opm   vst   sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
+
+*--- current detector --------------------------------------------------------
+* MP2 gives more than 1/0.7 times MP1 below about 56% of the final current,
+* so okd is low until the core is close to settled. The trip sits below 70%
+* because the 43% margin at the final current must cover the mismatch of the
+* copies, about 9% sigma.
+* gm/ID 18, L 0.5 um, ID 100 nA: two copies of MP1, doubled for matching
+xmpda okd   vgp   vst   vst   sky130_fd_pr__pfet_01v8  w=13.33 l=0.5   ad=3.866  as=3.866  pd=27.24  ps=27.24
+xmpdb okd   vgp   vst   vst   sky130_fd_pr__pfet_01v8  w=13.33 l=0.5   ad=3.866  as=3.866  pd=27.24  ps=27.24
+* gm/ID 18, L 8 um, ID 70 nA: two at 0.7 of MN2
+xmnda okd   vgn   gnd   gnd   sky130_fd_pr__nfet_01v8  w=0.743 l=8     ad=0.215  as=0.215  pd=2.07   ps=2.07
+xmndb okd   vgn   gnd   gnd   sky130_fd_pr__nfet_01v8  w=0.743 l=8     ad=0.215  as=0.215  pd=2.07   ps=2.07
+* capacitance: 32 fF holds okd low through a storage ramp while the core is off
+xcok  okd   gnd   sky130_fd_pr__cap_mim_m3_1  w=4  l=4
+
+*--- start-up ----------------------------------------------------------------
+* The injector feeds the NMOS diode rather than pulling vgp down, because a
+* kick on vgp turns the detector's PMOS on before vgn has moved and ends the
+* kick early.
+* Its L keeps the kick near 50 nA at 1.0 V and ss_cold, so MN1 stays
+* saturated and the detector can still see MP1 win.
+* injector current: L 2 um, about 50 nA at 1.0 V and 6 uA at 1.8 V
+xmsi  vgn   okd   vsi   vst   sky130_fd_pr__pfet_01v8  w=0.42  l=2     ad=0.122  as=0.122  pd=1.42  ps=1.42
+* switch: on at run high
+xmss  vsi   runb  vst   vst   sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
+* switch: clears okd at run low, so a run step always fires the injector
+xmsc  okd   runb  gnd   gnd   sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
+
+*--- power-down --------------------------------------------------------------
+* switch: gates off at run low
+xmop  vgp   run   vst   vst   sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
+xmon  vgn   runb  gnd   gnd   sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
+
+*--- ok ----------------------------------------------------------------------
+* switch: logic buffer, minimum size
+xmbp  okn   okd   vst   vst   sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
+xmbn  okn   okd   gnd   gnd   sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
+xmkp  ok    okn   vst   vst   sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
+xmkn  ok    okn   gnd   gnd   sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
+
+*--- wire load, removed once drawn -------------------------------------------
+cwgp  vgp   gnd   10f
+cwgn  vgn   gnd   5f
+cwok  okd   gnd   2f
+
+.ends

@@ -1,0 +1,18 @@
+*=============================================================================
+* rr_core.spice   drawn core, bridge and two comparators
+*=============================================================================
+
+.subckt rr_core inp inn vst gnd ibp ibn run act
+
+*--- bridge ------------------------------------------------------------------
+xbridge  inp inn vst gnd gp gn           rr_bridge
+
+*--- comparators -------------------------------------------------------------
+xcmpp    inp vst gnd ibp run act gp      rr_cmp
+xcmpn    inn vst gnd ibn run act gn      rr_cmp
+
+*--- wire load, removed once drawn ---------------------------------------------
+cw_gp    gp   gnd  20f
+cw_gn    gn   gnd  20f
+
+.ends rr_core

@@ -1,0 +1,101 @@
+================================
+rattle-rect design review record
+================================
+
+1  Scope
+========
+
+The plan was reviewed before design work by reviewers who had only the specification and the
+plan, and again after the changes of section 3. Each finding below gives its failing case, its
+severity, the fix or the reason for none, and the bench figure or recorded run that covers it.
+Figures named here are printed by the benches of the sign-off configuration; their values are
+in the datasheet's results table, with the run that made them.
+
+2  Findings on the first plan
+=============================
+
+The first review's findings and their fixes are listed below.
+
+=====  ================================================  ========  ================================================  ==========================================
+Id     Failing case                                      Severity  Fix                                               Covered by
+=====  ================================================  ========  ================================================  ==========================================
+O1     Comparator threshold of either sign re-fires the  serious   Threshold below zero at every corner and sample,  ``loop``: ``turnons_per_cycle`` (row
+       active diode (3 turn-ons a cycle at +4 mV,                  about -(3 sigma + 3 mV)                           diode_loop, 4 samples), ``vth_mv``,
+       ff_hot, 1.9 V peak)                                                                                           ``ton_ns``, ``toff_ns``
+O2     Storage ripple (2% peak to peak) fills the wake   serious   Wake row compares the period mean at 60 us with   ``wake``: ``vact_v``, ``vwake_v``,
+       window                                                      the settled active mean                           ``err_pct``
+O3     Turn-off in 40 ns is out of reach at 1.5 uA       minor     Turn-off budget 150 ns; reverse current absorbed  ``loop``: ``toff_ns``
+                                                                   by the negative threshold
+O4     Storage time constant is 9.5 us, not 7 us         minor     Wake budget uses 9.5 us                           ``wake``: ``err_pct``
+M1     ``pg`` drops at every wake-up (storage sags below serious   ``pg`` follows the monitor from the fourth        ``wake``: ``pg_min_v`` (row pg_hold);
+       the monitor's threshold in power-down)                      ``clk`` edge after ``act`` (``rdy``)              logic bench sequence
+M2     Enable from an MCU on the switched rail never     serious   Internal pull-up, open-drain MCU driver           ``make powerloss`` (input removed in
+       starts after a POR reset in power-down                                                                        power-down until POR, then restored)
+M3     Latch captures ``pgr`` low on entering            serious   ``mon`` outlasts ``rdy`` through two kit delay    ``wake``: ``pg_min_v``; logic bench
+       power-down                                                  cells; the bias follows ``mon`` too (S4)
+M4     Bias start by ``run`` at steady storage never     minor     ``bias_start`` row runs ``run`` 20 us after the   ``biasstart``: ``t_start_us``
+       benched                                                     ramp
+B1     Settled power-down storage below POR falling      serious   POR falling at most 0.85 V; power-down storage    ``wake``: ``vpd_v`` (row pd_storage,
+       loses ``pg``                                                held to at least 1.0 V                            at least 1.0 V); ``por``: ``vfall_v``
+B2     Passive charge to POR slower than budgeted        minor     Budget 60 us                                      ``coldstart``: ``t_por_us``
+B4     Bias start-up budget equal to its limit           minor     Budget 5 us                                       ``biasstart``: ``t_start_us``
+B5     pfet_01v8 at L = 0.15 um leaks 2.8 uA at ff_hot   minor     Bridge and load-switch PMOS at L = 0.18 um        ``ipd`` at ff_hot (stretch row)
+B7     Longest run over its cap, CI total unproven       minor     Wake bench starts near the active value           CI wall time, reported with each landing
+=====  ================================================  ========  ================================================  ==========================================
+
+3  Cases from a second reading of the plan
+==========================================
+
+A second reading of the plan found the cases below. Each changed the plan as its fix says.
+
+=====  ================================================  ========  ================================================  ==========================================
+Id     Failing case                                      Severity  Fix                                               Covered by
+=====  ================================================  ========  ================================================  ==========================================
+S1     A 20 nA pull-up needs 25 us to lift 1 pF to       serious   Enable input block ``rr_enin``: pull-up about     ``wake``: ``t_ens_us``, ``err_pct`` with
+       0.5 V, and storage climbing after ``act`` can               100 nA from an always-on reference, Schmitt       1 pF and 10 nA on ``en``; ``enin``:
+       overtake a half-supply threshold                            input; pin load stated (1 pF, 10 nA)              ``ipu_na``, ``t_release_us``
+S2     Cold start forward-biases the bridge PMOS wells,  serious   Bodies stay at storage; every whole-top bench     ``coldstart`` and ``wake`` with the PNPs
+       and the models leave out the substrate PNP                  carries the kit's vertical PNP, four units a      (``t_pg_us``, ``vpd_v``)
+                                                                   side, from the drain to the substrate
+S3     Every row can pass with a POR that never resets   serious   POR bench with fast and slow ramps and mismatch;  ``por``: ``por_leak``, ``vrise_v``,
+                                                                   ``pg_early`` and ``act_early`` in cold start      ``vfall_v``; ``coldstart``: ``pg_early``,
+                                                                                                                     ``act_early``, ``vpor_v``
+S4     The monitor's bias stops with ``run``, so         serious   ``rr_bias`` is switched by ``mon``                ``wake``: ``pg_min_v``
+       ``pgr`` can fall before the latch closes
+=====  ================================================  ========  ================================================  ==========================================
+
+4  Findings on the changed plan
+===============================
+
+The changes of section 3 were reviewed by a reviewer who had only the specification and the
+changed plan, with short kit runs of single devices, a passive bridge and the kit's latches.
+
+=====  ================================================  ========  ================================================  ==========================================
+Id     Failing case                                      Severity  Fix                                               Covered by
+=====  ================================================  ========  ================================================  ==========================================
+R1     No always-on source for the pull-up: a grounded-  serious   Pull-up mirrored from an always-on nA reference   ``enin``: ``ipu_na`` at ss_cold 1.05 V
+       gate PMOS gives 4.3 nA at ss_cold 1.0 V and 519             with a wide PMOS diode; always-on total about     and ff_hot; ``ipd``: ``ipd_na``
+       nA at tt; a resistor gives 235 nA at tt                     240 nA
+R2     An unpowered MCU's pad diode to its own rail      serious   The datasheet requires a fail-safe open-drain     Datasheet pin table; not simulated
+       clamps ``en`` at 0.34 to 0.58 V, below the                  pad on ``en`` (no junction to the MCU's rail)
+       Schmitt's threshold, so cold start stalls
+R3     The wake budget leaves out the 10 nA leak and     minor     Release budgeted at 15 us (58 us in all)          ``wake``: ``t_ens_us`` at ss_cold;
+       the Schmitt's real threshold (14.4 us at                                                                      ``enin``: ``t_release_us``
+       ss_cold, 1.05 V)
+R4     A plain MOS threshold cannot hold 0.95 to 1.10 V  serious   POR held to what the system needs: rising 0.85    ``por``: rows por_rise and por_fall,
+       rising and 0.70 to 0.85 V falling over corners              to 1.20 V, falling 0.60 to 0.85 V, every corner,  4 samples; ``wake``: ``vpd_v``
+       (0.85 to 1.16 V and 0.64 to 0.875 V)                        4 samples; power-down storage at least 1.0 V
+R5     A never-resetting POR is caught only if the       minor     ``por_leak`` (POR output over storage while       ``por``: ``por_leak``; ``coldstart``:
+       latch happens to power up high; an unreset                  storage rises through 0.5 to 0.9 V) at most 0.1;  ``act_early``, ``vpor_v`` (row por_cold)
+       ``act`` is flagged by nothing                               ``act_early`` held to 0; ``vpor_v`` held to the
+                                                                   POR window
+R6     The pin table still gives the old pull-up         minor     Datasheet pin table gives the ``rr_enin`` figures Datasheet
+R7     The wake bench is near the 5-minute cap (about    minor     CPU time of each whole-top bench is recorded      CI wall time; datasheet run table
+       9 s a cycle, 28 to 38 cycles)
+=====  ================================================  ========  ================================================  ==========================================
+
+The reviewer found sound: storage climbing after ``act`` cannot overtake ``en``; the power-down
+sum fits at tt once the reference is budgeted; the wake charge term of 29 us; the sequences of
+``run``, ``act``, ``rdy``, the latch and ``mon`` with the bias on ``mon``; bodies at storage,
+whose PNPs add at most 3.4 us to the passive charge and leave power-down storage unchanged; and
+the CI total of about 19 minutes on 8 cores.
