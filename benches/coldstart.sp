@@ -14,7 +14,7 @@ cst    vst   0     10n  ic=0
 rload  vout  0     20k
 vcmd   cmd   0     1.8
 
-.tran 10n {tstop} 0 50n uic
+.tran 10n {tstop} 0 5n uic
 
 .control
 save v(vst) v(pg) v(rdy) v(xdut.por_n) v(xdut.act) v(xdut.ok)
@@ -25,10 +25,13 @@ let half   = 0.5 * v(vst)
 let pgd    = v(pg) - half
 let pord   = v(xdut.por_n) - half
 let actd   = v(xdut.act) - half
-meas tran t_pg    when pgd=0  rise=1
-meas tran t_por   when pord=0 rise=1
-meas tran vpor_v  find v(vst) when pord=0 rise=1
-meas tran vpass_v find v(vst) when actd=0 rise=1
+* Every node starts at 0 V, so the crossings are searched for once storage
+* has passed 0.5 V, and pg and act only after the POR has released.
+meas tran t_live  when v(vst)=0.5 rise=1
+meas tran t_por   when pord=0 rise=1 td=$&t_live
+meas tran vpor_v  find v(vst) when pord=0 rise=1 td=$&t_live
+meas tran t_pg    when pgd=0  rise=1 td=$&t_por
+meas tran vpass_v find v(vst) when actd=0 rise=1 td=$&t_por
 * pg high before rdy, once the logic can hold a state
 let early    = (v(pg) gt half) and (v(rdy) lt half) and (v(vst) gt 0.6)
 let pg_early = vecmax(early)

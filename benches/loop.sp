@@ -5,8 +5,8 @@
 
 .param vpk    = 2.0
 .param freq   = 100k
-.param tstart = 30u
-.param tstop  = 70u
+.param tstart = 20u
+.param tstop  = 50u
 .csparam tstart = {tstart}
 .csparam tstop  = {tstop}
 .csparam freq   = {freq}
@@ -20,10 +20,10 @@ cst    vst   0     10n  ic={vpk - 0.16}
 rload  vst   0     20k
 vcmd   cmd   0     1.8
 
-.tran 10n {tstop} 0 20n uic
+.tran 10n {tstop} 0 5n uic
 
 .control
-save v(vst) v(inp) v(inn) v(xdut.xcore.gp) v(xdut.xcore.gn)
+save v(vst) v(inp) v(inn) v(xdut.xcore.gp) v(xdut.xcore.gn) v(xdut.act)
 run
 let t      = time
 let n      = length(t)
@@ -43,6 +43,11 @@ print turnons_per_cycle
 let turnons_per_cycle = turnons_n
 print turnons_per_cycle
 
+* act falling after the comparators took over (0 when the loops hold)
+let acthi     = v(xdut.act) gt (0.5 * v(vst))
+let actfall   = (acthi[1,n-1] lt acthi[0,n-2]) and inside
+let act_drops = mean(actfall) * length(actfall)
+
 * threshold and delays on side P
 let dp    = v(inp) - v(vst)
 let gpd   = v(xdut.xcore.gp) - 0.5 * v(vst)
@@ -57,7 +62,7 @@ meas tran vth_v  find dp when gpd=0 rise=1 td=$&t_on
 let ton_ns  = (t_on - t_up) * 1e9
 let toff_ns = (t_off - t_down) * 1e9
 let vth_mv  = vth_v * 1000
-print turnons_p turnons_n ton_ns toff_ns vth_mv
+print turnons_p turnons_n ton_ns toff_ns vth_mv act_drops
 .endc
 
 .end

@@ -36,7 +36,7 @@ ileak  en    0     10n
 xinpg  pg    0     0  vout  vout  pg_mcu   sky130_fd_sc_hd__inv_1
 xinrdy rdy   0     0  vout  vout  rdy_mcu  sky130_fd_sc_hd__inv_1
 
-.tran 10n {tstop} 0 50n uic
+.tran 10n {tstop} 0 5n uic
 
 .control
 save v(vst) v(pg) v(en) v(xdut.por_n)

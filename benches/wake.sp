@@ -6,8 +6,8 @@
 .param vpk    = 2.0
 .param freq   = 100k
 .param period = {1 / freq}
-.param tpd    = 120u
-.param twake  = 240u
+.param tpd    = 100u
+.param twake  = 200u
 .param tstop  = {twake + 60u}
 .csparam period = {period}
 .csparam tpd    = {tpd}
@@ -23,7 +23,7 @@ rload  vout  0     20k
 *--- MCU: power-down at tpd, wake-up at twake -------------------------------------
 vcmd   cmd   0     pwl(0 1.8  {tpd} 1.8  {tpd + 20n} 0  {twake} 0  {twake + 20n} 1.8)
 
-.tran 10n {tstop} 0 50n uic
+.tran 10n {tstop} 0 5n uic
 
 .control
 save v(vst) v(pg) v(xdut.ens) v(cmd)

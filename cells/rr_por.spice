@@ -72,7 +72,10 @@ xmbn  ns    okd   gnd   gnd   sky130_fd_pr__nfet_01v8      w=0.42  l=1    ad=0.1
 * switch: drives two logic inputs and the wire. The pull-down is lvt so that it
 * still holds por_n low at 0.5 V storage and ss_cold, where every PMOS is off.
 xmop  por_n nd    vst   vst   sky130_fd_pr__pfet_01v8      w=0.42  l=0.18 ad=0.12  as=0.12  pd=1.42   ps=1.42
-xmon  por_n nd    gnd   gnd   sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15 ad=0.12  as=0.12  pd=1.42   ps=1.42
+xmon  por_n nd    gnd   gnd   sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.15 ad=0.29  as=0.29  pd=2.58   ps=2.58
+* Below about 0.4 V storage nothing drives por_n, and the load's gates couple it
+* to half of storage on a fast ramp. About 100 fF to ground holds it under 2%.
+xcpor por_n gnd   sky130_fd_pr__cap_mim_m3_1  w=7  l=7
 
 *--- rr_enin bias ------------------------------------------------------------
 * gm/ID 25.7, L 4 um, ID 5 nA: two copies of MN1 sink 10 nA from rr_enin

@@ -1,0 +1,64 @@
+===========================
+rattle-rect design failures
+===========================
+
+1  Blocks
+=========
+
+Each failure below was met while the first cut of a block was designed. Its cause and fix are
+given, or the reason it is still open.
+
+=================  ======================================  ======================================  ======================================
+Block              Symptom                                 Cause                                   Fix
+=================  ======================================  ======================================  ======================================
+rr_cmp             Turn-off 345 to 425 ns against a        ``in - vst`` ramps at about 40 mV/us,   Open. The reverse charge is about 20%
+                   150 ns budget                           so a threshold of -(3 sigma + 3 mV)     of the forward charge and costs about
+                                                           needs about 240 ns on its own           1.3 points of PCE at the pins
+rr_cmp             Pair sigma 5.4 mV, threshold -4.5 mV    Too little gate area in the input pair  4 + 10 units of 4.5 um, sigma 2.2 mV,
+                   at tt and 0 mV at ss_cold               (pfet Avt about 6.5 mV um)              threshold -10 to -20 mV
+rr_cmp             2.7 uA from ``in`` to ground with       ``out`` tied to ground, so the input    ``out`` tied to storage, where that
+                   ``run`` low and the source running      units conducted whenever ``in`` rose    current charges storage
+rr_bias            Core current 181 nA, not 100 nA         Resistor from the weak-inversion        Resistor set from simulation,
+                                                           formula, device in moderate inversion   1.05 Mohm
+rr_bias            Current detector never fired            It compared two degenerated copies,     Copies of MP1 against 0.7 times
+                                                           which always lose to the core           copies of MN2
+rr_bias            Start-up 9.8 us                         The kick on the PMOS gate pulled the    Injector feeds the NMOS gate
+                                                           NMOS gate negative and released early
+rr_bias            Lock-up at 1.0 V, ss_cold, 2.6 uA       Strong injector drove MN1 into triode   Injector at L 2 um, about 50 nA
+rr_bias            2 of 16 samples stuck at 2.6 to 3.6 uA  PMOS copies mismatched 8 to 10%         gm/ID 18 PMOS, L 8 um NMOS, two
+                                                                                                   detector copies at 0.7
+rr_bias            ``ok`` at 56% of final current, not     A 0.8 ratio left too little margin      Open. ``ok`` is held at 56%
+                   70%                                     for mismatch
+rr_pgmon           ``pgr`` rose at 0.91 V in 5 of 16       Threshold node floated while the bias   Bias outputs off until ``ok``, 25 fF
+                   samples                                 was near zero                           MIM and a leaker on the node
+rr_por             Start-up lock at ss_cold, 5 uA          Start-up check device took the          Check device moved onto the reference
+                                                           injected current                        resistor
+rr_por             ``por_n`` half high at 0.5 to 0.6 V,    Every PMOS off there                    Low-threshold NMOS pull-down on
+                   ss_cold                                                                         ``por_n``
+rr_por             Falling threshold 0.548 V at ff_hot     Hysteresis PMOS too strong              Weaker hysteresis PMOS (0.647 V)
+rr_por             Late rising threshold and no fall on    Reference settles in about 1 us at      Open, under repair
+                   ramps of 1 to 10 us; ``por_n`` follows  4 nA, so the decision lags the ramp
+                   storage up to half of it
+rr_enin            Pull-up reference settled in over       Mirror gate about 1 pF                  Shorter devices
+                   40 us at ss_cold, 1.05 V
+rr_ctrl            Yosys turned the reset latch into a     ``always_latch`` with a reset reads as  Kit latch with reset (dlrtp_1)
+                   plain latch whose gate and data carry   a plain latch with logic around it      placed in the RTL
+                   the reset, so POR release races the
+                   gate closing
+=================  ======================================  ======================================  ======================================
+
+2  Benches
+==========
+
+The failures below were in benches, not in the circuit.
+
+=================  ======================================  ======================================  ======================================
+Bench              Symptom                                 Cause                                   Fix
+=================  ======================================  ======================================  ======================================
+core, loop         One sample gave a 1285 ns turn-off      ``in - vst`` dips below zero just       Reversal searched for from 500 ns
+                                                           after turn-on                           after turn-on
+biasstart          Start-up read 30 us at ss_cold          Trapezoidal ringing on the ammeters     Gear integration in the bench
+pgth               Hysteresis read 25 mV high              Comparator lag at 2 mV/us               25 fF node, 1 mV/us sweep
+lsw                Leakage read 21 nA                      Current step stayed on after the        Step ends first
+                                                           switch opened
+=================  ======================================  ======================================  ======================================
