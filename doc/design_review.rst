@@ -99,3 +99,34 @@ sum fits at tt once the reference is budgeted; the wake charge term of 29 us; th
 ``run``, ``act``, ``rdy``, the latch and ``mon`` with the bias on ``mon``; bodies at storage,
 whose PNPs add at most 3.4 us to the passive charge and leave power-down storage unchanged; and
 the CI total of about 19 minutes on 8 cores.
+
+5  Status of the serious findings at tt
+=======================================
+
+The figures below are from the sign-off run of the schematic that the datasheet's results
+table quotes, at tt and 2.0 V peak unless a corner is named.
+
+=====  =========================================================================================
+Id     Shown by
+=====  =========================================================================================
+O1     ``loop``: one turn-on a cycle on each side in all 36 runs (3 corners, 3 amplitudes,
+       4 samples); threshold seen -103 mV at the gate's half-storage crossing; turn-on 24 ns,
+       turn-off 383 ns
+O2     ``wake``: ``vact_v`` 1.824 V, ``vwake_v`` 1.822 V, ``err_pct`` 0.095%
+M1     ``wake``: ``pg_min_v`` 1.275 V across power-down and wake-up (1.134 V at ss_cold, 1.9 V)
+M2     ``make powerloss``: input removed in power-down, POR fell at 0.707 V, ``pg`` lost; input
+       restored at 320 us, ``pg`` back 61 us later with ``en`` released by the unpowered MCU
+M3     ``wake``: ``pg_min_v`` as M1; logic bench: ``pg held in power-down`` passes
+B1     ``wake``: ``vpd_v`` 1.292 V (1.163 V at ss_cold, 1.9 V) against POR falling of 0.69 to
+       0.76 V on slow ramps (``por``, 4 samples)
+B2     ``coldstart``: POR released 19.4 us after start (33 us at ss_cold, 1.9 V), ``pg`` at
+       41.2 us (91.3 us at ss_cold, 1.9 V)
+S1     ``wake``: ``en`` release to ``ens`` 7.9 us (10.8 us at ss_cold); ``err_pct`` as O2
+S2     ``coldstart`` and ``wake`` run with three kit PNP units on each of ``inp`` and ``inn``
+S3     ``coldstart``: ``pg_early`` 0, ``act_early`` 0; ``por``: ``por_leak`` at most 0.018
+S4     ``wake``: ``pg_min_v`` as M1, with ``rr_bias`` on ``mon``
+=====  =========================================================================================
+
+Still open: the POR thresholds on fast rises (R4 and R5 rows por_rise, por_fall and
+por_cold), the comparator turn-off against the plan's 150 ns budget (O3), and the unpowered
+pad clamp of R2, which no bench models. They are listed in the pending list.

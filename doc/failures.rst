@@ -36,9 +36,15 @@ rr_por             Start-up lock at ss_cold, 5 uA          Start-up check device
 rr_por             ``por_n`` half high at 0.5 to 0.6 V,    Every PMOS off there                    Low-threshold NMOS pull-down on
                    ss_cold                                                                         ``por_n``
 rr_por             Falling threshold 0.548 V at ff_hot     Hysteresis PMOS too strong              Weaker hysteresis PMOS (0.647 V)
-rr_por             Late rising threshold and no fall on    Reference settles in about 1 us at      Open, under repair
-                   ramps of 1 to 10 us; ``por_n`` follows  4 nA, so the decision lags the ramp
-                   storage up to half of it
+rr_por             ``por_n`` followed storage to half of   Nothing drives ``por_n`` below about    100 fF MIM from ``por_n`` to ground and
+                   its level on 1 to 10 us ramps           0.4 V, and the load's gates couple it   a wider lvt pull-down (leak 0.02)
+rr_por             Rising threshold 1.55 to 1.81 V on      The reference cannot run below about    Open after two attempts (smaller core
+                   2.5 and 10 us ramps, and a wrong        0.9 V, then the start-up injector       devices, a start-up capacitor, more
+                   falling threshold after them            overshoots for microseconds while its   detector copies, bounded pull-downs);
+                                                           release capacitor charges               rows por_rise, por_fall, por_cold open
+rr_enin            Falling threshold 0.10 V at ss_cold     Both Schmitt stacks are subthreshold    Open; lvt input pair brought the rising
+                   with storage at 1.0 V                   there and the feedback PMOS sees full   threshold to 0.53 V
+                                                           storage on its gate
 rr_enin            Pull-up reference settled in over       Mirror gate about 1 pF                  Shorter devices
                    40 us at ss_cold, 1.05 V
 rr_ctrl            Yosys turned the reset latch into a     ``always_latch`` with a reset reads as  Kit latch with reset (dlrtp_1)
@@ -47,7 +53,22 @@ rr_ctrl            Yosys turned the reset latch into a     ``always_latch`` with
                    gate closing
 =================  ======================================  ======================================  ======================================
 
-2  Benches
+2  Simulation
+=============
+
+The failure below was in the simulation of the whole macro, not in a block.
+
+=================  ======================================  ======================================  ======================================
+Where              Symptom                                 Cause                                   Fix
+=================  ======================================  ======================================  ======================================
+rr_ctrl in the     ``act``, ``rdy`` and ``pg`` flipped at  ngspice at its default tolerances took  ``reltol=1e-4 trtol=1`` for every run,
+whole macro        random clock and comparator edges       2 to 50 ns steps across sub-ns edges,   5 ns step cap in the whole-macro
+                   (one PCE run read 105%)                 and the kit cells' plain netlists have  benches, kit cells with their extracted
+                                                           no junction capacitance, so a latch     capacitance; ``act_drops`` is printed
+                                                           could settle in its other state         and held to 0
+=================  ======================================  ======================================  ======================================
+
+3  Benches
 ==========
 
 The failures below were in benches, not in the circuit.
