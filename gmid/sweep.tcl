@@ -6,7 +6,7 @@
 source [file join [file dirname [info script]] gmid.tcl]
 
 set root    [file dirname [file dirname [file normalize [info script]]]]
-set outdir  [expr {$argc > 0 ? [lindex $argv 0] : [file join $root build gmid]}]
+set outdir  [file normalize [expr {$argc > 0 ? [lindex $argv 0] : [file join $root build gmid]}]]
 set width   2
 set drains  {0.3 0.9}
 set step    0.01
