@@ -57,5 +57,6 @@ clean:
 # Input removed in power-down until POR, then restored; the result is kept in doc/runs.
 powerloss: build
 	mkdir -p doc/runs
+	echo "# Written by make powerloss: benches/powerloss.sp on the schematic at tt." > doc/runs/powerloss_tt.txt
 	$(SIGNOFF) sim signoff/rattle.toml powerloss --corner tt --out build/signoff/powerloss \
-		| tee doc/runs/powerloss_tt.txt
+		| tee -a doc/runs/powerloss_tt.txt
