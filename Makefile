@@ -58,5 +58,5 @@ clean:
 powerloss: build
 	mkdir -p doc/runs
 	echo "# Written by make powerloss: benches/powerloss.sp on the schematic at tt." > doc/runs/powerloss_tt.txt
-	$(SIGNOFF) sim signoff/rattle.toml powerloss --corner tt --out build/signoff/powerloss \
+	set -o pipefail; $(SIGNOFF) sim signoff/rattle.toml powerloss --corner tt --out build/signoff/powerloss \
 		| tee -a doc/runs/powerloss_tt.txt
