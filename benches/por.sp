@@ -64,7 +64,9 @@ let por_leak = vecmax(ratio * inside)
 let tfrom = t2 - 0.5 * (t2 - t1)
 meas tran iavg avg i(vamm) from=$&tfrom to=$&t2
 let ipor_na = iavg * 1e9
-print vrise_v vfall_v por_leak ipor_na
+* meas has printed the thresholds; a threshold that is never crossed then
+* voids only its own figure
+print por_leak ipor_na
 .endc
 
 .end

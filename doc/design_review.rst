@@ -117,8 +117,8 @@ M1     ``wake``: ``pg_min_v`` 1.275 V across power-down and wake-up (1.134 V at 
 M2     ``make powerloss``: input removed in power-down, POR fell at 0.707 V, ``pg`` lost; input
        restored at 320 us, ``pg`` back 61 us later with ``en`` released by the unpowered MCU
 M3     ``wake``: ``pg_min_v`` as M1; logic bench: ``pg held in power-down`` passes
-B1     ``wake``: ``vpd_v`` 1.292 V (1.163 V at ss_cold, 1.9 V) against POR falling of 0.69 to
-       0.76 V on slow ramps (``por``, 4 samples)
+B1     ``wake``: ``vpd_v`` 1.292 V (1.163 V at ss_cold, 1.9 V) against POR falling of 0.63 to
+       0.80 V on slow ramps (``por``, 3 corners, 4 samples)
 B2     ``coldstart``: POR released 19.4 us after start (33 us at ss_cold, 1.9 V), ``pg`` at
        41.2 us (91.3 us at ss_cold, 1.9 V)
 S1     ``wake``: ``en`` release to ``ens`` 7.9 us (10.8 us at ss_cold); ``err_pct`` as O2

@@ -54,9 +54,9 @@ The project's own rows, from the plan's budgets and its reviews, are below.
 
 | row | limit | result (worst point) | status |
 |---|---|---|---|
-| por_rise, 4 samples, 2.5 us and 1 ms rises | 0.85 to 1.20 V | POR_RISE | missed on fast rises |
-| por_fall, same | 0.60 to 0.85 V | POR_FALL | missed after fast rises |
-| por_leak, POR output over storage from 0.5 to 0.9 V | at most 0.1 | POR_LEAK | met |
+| por_rise, 3 corners, 4 samples, 2.5 us and 1 ms rises | 0.85 to 1.20 V | 1.81 V (ff_hot, 2.5 us); 0.98 to 1.10 V on 1 ms rises | missed on fast rises |
+| por_fall, same | 0.60 to 0.85 V | no fall in one ss_cold sample after 2.5 us; 0.63 to 0.80 V after 1 ms rises | missed after fast rises |
+| por_leak, POR output over storage from 0.5 to 0.9 V | at most 0.1 | 0.024 (ff_hot, 2.5 us) | met |
 | por_cold, storage at POR release in cold start | 0.85 to 1.20 V | 1.216 V (ss_cold, 2.1 V) | missed at one point |
 | pg_early, act_early, in cold start | 0 | 0 | met |
 | pd_storage, settled power-down storage | at least 1.0 V | 1.163 V (ss_cold, 1.9 V) | met |
