@@ -11,7 +11,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GMID       := build/gmid/nfet_01v8.tsv build/gmid/pfet_01v8.tsv build/gmid/nfet_01v8_lvt.tsv
 CTRL       := build/rtl/rr_ctrl.spice
 
-.PHONY: all build gmid rtl pce test unit signoff clean powerloss
+.PHONY: all build gmid rtl pce test unit signoff clean powerloss plots
 
 #--- main job --------------------------------------------------------------------
 all: build pce
@@ -60,3 +60,7 @@ powerloss: build
 	echo "# Written by make powerloss: benches/powerloss.sp on the schematic at tt." > doc/runs/powerloss_tt.txt
 	set -o pipefail; $(SIGNOFF) sim signoff/rattle.toml powerloss --corner tt --out build/signoff/powerloss \
 		| tee -a doc/runs/powerloss_tt.txt
+
+# Datasheet curves in doc/plots, from the last signoff run and two bench runs at tt.
+plots: build
+	$(TCLSH) scripts/plots.tcl

@@ -27,8 +27,8 @@ O2     Storage ripple (2% peak to peak) fills the wake   serious   Wake row comp
 O3     Turn-off in 40 ns is out of reach at 1.5 uA       minor     Turn-off budget 150 ns; reverse current absorbed  ``loop``: ``toff_ns``
                                                                    by the negative threshold
 O4     Storage time constant is 9.5 us, not 7 us         minor     Wake budget uses 9.5 us                           ``wake``: ``err_pct``
-M1     ``pg`` drops at every wake-up (storage sags below serious   ``pg`` follows the monitor from the fourth        ``wake``: ``pg_min_v`` (row pg_hold);
-       the monitor's threshold in power-down)                      ``clk`` edge after ``act`` (``rdy``)              logic bench sequence
+M1     ``pg`` drops at every wake-up (storage sags       serious   ``pg`` follows the monitor from the fourth        ``wake``: ``pg_min_v`` (row pg_hold);
+       below the monitor's threshold in power-down)                ``clk`` edge after ``act`` (``rdy``)              logic bench sequence
 M2     Enable from an MCU on the switched rail never     serious   Internal pull-up, open-drain MCU driver           ``make powerloss`` (input removed in
        starts after a POR reset in power-down                                                                        power-down until POR, then restored)
 M3     Latch captures ``pgr`` low on entering            serious   ``mon`` outlasts ``rdy`` through two kit delay    ``wake``: ``pg_min_v``; logic bench
@@ -89,7 +89,8 @@ R5     A never-resetting POR is caught only if the       minor     ``por_leak`` 
        latch happens to power up high; an unreset                  storage rises through 0.5 to 0.9 V) at most 0.1;  ``act_early``, ``vpor_v`` (row por_cold)
        ``act`` is flagged by nothing                               ``act_early`` held to 0; ``vpor_v`` held to the
                                                                    POR window
-R6     The pin table still gives the old pull-up         minor     Datasheet pin table gives the ``rr_enin`` figures Datasheet
+R6     The pin table still gives the old pull-up         minor     Datasheet pin table gives the ``rr_enin``         Datasheet
+                                                                   figures
 R7     The wake bench is near the 5-minute cap (about    minor     CPU time of each whole-top bench is recorded      CI wall time; datasheet run table
        9 s a cycle, 28 to 38 cycles)
 =====  ================================================  ========  ================================================  ==========================================

@@ -1,0 +1,104 @@
+#!/usr/bin/env tclsh
+#=============================================================================
+# plots.tcl   datasheet curves from sign-off results and runs
+#=============================================================================
+
+set root   [file dirname [file dirname [file normalize [info script]]]]
+set build  [file join $root build plots]
+set plots  [file join $root doc plots]
+set values [expr {$argc ? [lindex $argv 0] : [file join $root build signoff rattle spec values.csv]}]
+file mkdir $build $plots
+
+proc gnuplot {script} {
+    if {[catch {exec gnuplot << $script} message]} {
+        error "gnuplot failed: $message"
+    }
+}
+
+#--- PCE against amplitude ---------------------------------------------------
+# From the last signoff run of rattle.toml, so the plot shows exactly its figures.
+if {![file readable $values]} {
+    error "no $values: run signoff run signoff/rattle.toml first"
+}
+set in [open $values r]
+gets $in header
+set pce [dict create]
+while {[gets $in line] >= 0} {
+    lassign [split $line ,] row where value
+    if {$row eq "pce" && [regexp {^(\S+) vpk=([0-9.]+)$} $where -> corner vpk]} {
+        dict lappend pce $corner [list $vpk $value]
+    }
+}
+close $in
+if {![dict size $pce]} {
+    error "$values holds no pce row"
+}
+set plot {}
+dict for {corner points} $pce {
+    set data [file join $build pce_$corner.dat]
+    set out [open $data w]
+    foreach point [lsort -real -index 0 $points] {
+        puts $out [join $point " "]
+    }
+    close $out
+    lappend plot "'$data' using 1:2 with linespoints title '$corner'"
+}
+gnuplot [join [list \
+    "set terminal pngcairo size 520,360 font ',10' noenhanced" \
+    "set output '[file join $plots pce.png]'" \
+    "set xlabel 'source peak, differential (V)'" \
+    "set ylabel 'PCE (%)'" \
+    "set yrange \[70:100\]" \
+    "set grid" \
+    "set key bottom right" \
+    "plot [join $plot {, }]"] \n]
+
+#--- waveforms of one bench run ----------------------------------------------
+# signoff writes the run's deck; a copy of it also writes the nodes to plot.
+proc waveform {root build bench nodes} {
+    set out [file join $build $bench]
+    # signoff exits 1 when a row misses; the run's deck is what is wanted here
+    catch {exec signoff sim [file join $root signoff rattle.toml] $bench --corner tt --at vpk=2.0 --out $out}
+    set runs [glob -nocomplain -type d [file join $out spec $bench *]]
+    if {[llength $runs] != 1} {
+        error "expected one run of $bench under $out, found [llength $runs]"
+    }
+    set run [lindex $runs 0]
+    set in [open [file join $run run.sp] r]
+    set deck [read $in]
+    close $in
+    set vectors [join [lmap node $nodes {string cat "v(" $node ")"}] " "]
+    set data [file join $run plot.dat]
+    if {![regsub -line {^run$} $deck "save $vectors\nrun\nwrdata $data $vectors" deck]} {
+        error "no run line in the deck of $bench"
+    }
+    set out [open [file join $run plot.sp] w]
+    puts $out $deck
+    close $out
+    exec env SPICE_USERINIT_DIR=[file join [file dirname [file dirname [file dirname $run]]] spice] \
+        ngspice -b [file join $run plot.sp] > [file join $run plot.log] 2>@1
+    if {![file readable $data]} {
+        error "ngspice wrote no waveform for $bench"
+    }
+    return $data
+}
+
+set data [waveform $root $build wake {vst pg en}]
+gnuplot [join [list \
+    "set terminal pngcairo size 520,360 font ',10' noenhanced" \
+    "set output '[file join $plots wake.png]'" \
+    "set xlabel 'time (us)'" \
+    "set ylabel 'V'" \
+    "set grid" \
+    "set key bottom right" \
+    "plot '$data' using (\$1*1e6):2 with lines title 'storage', '' using (\$3*1e6):4 with lines title 'pg', '' using (\$5*1e6):6 with lines title 'en'"] \n]
+
+set data [waveform $root $build coldstart {vst pg}]
+gnuplot [join [list \
+    "set terminal pngcairo size 520,360 font ',10' noenhanced" \
+    "set output '[file join $plots coldstart.png]'" \
+    "set xlabel 'time (us)'" \
+    "set ylabel 'V'" \
+    "set grid" \
+    "set key bottom right" \
+    "plot '$data' using (\$1*1e6):2 with lines title 'storage', '' using (\$3*1e6):4 with lines title 'pg'"] \n]

@@ -68,9 +68,17 @@ Other figures of the same run, printed by the benches: comparator turn-on 15 to 
 turn-off 355 to 410 ns after the current reverses; `in - vst` of -68 to -127 mV where the gate
 crosses half storage on turn-off; release of `en` to `ens` 5.3 to 10.8 us; settled power-down
 storage 1.16 to 1.45 V; storage at POR release in cold start 1.10 to 1.22 V. The whole
-`signoff run` took 12.4 minutes on 8 cores (88 minutes of CPU). `make powerloss` at tt: with
+`signoff run` took 12.4 minutes on 8 cores (88 minutes of CPU), and `.ci/run` on a clean
+clone 15 minutes. `make powerloss` at tt: with
 the input removed in power-down, the POR fell at 0.707 V and `pg` was lost; 61 us after the
 input returned, `pg` was back.
+
+The plots below are written by `make plots` (gnuplot) from the same run's PCE figures and from
+the wake and coldstart benches at tt and 2.0 V peak, on the schematic.
+
+| PCE against source amplitude | wake-up from power-down | cold start from empty storage |
+|---|---|---|
+| ![PCE](doc/plots/pce.png) | ![wake](doc/plots/wake.png) | ![cold start](doc/plots/coldstart.png) |
 
 ## 3  Pins
 
@@ -104,7 +112,8 @@ make test     # the project's own tests, then signoff run on each configuration 
 `bash .ci/run` is what CI runs: it installs the Debian packages the scripts use (tcl, tcllib,
 make, rsync), runs `make build` and `make test`, and prints `signoff/pending`. `make powerloss`
 records a run of power-down with the input removed until POR, then restored, in
-`doc/runs/powerloss_tt.txt`.
+`doc/runs/powerloss_tt.txt`, and `make plots` the curves of section 2 (it needs Debian's
+gnuplot-nox, which CI does not use).
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`).
 It judges every row of the specification from the project's benches; the project writes none
