@@ -11,7 +11,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GMID       := build/gmid/nfet_01v8.tsv build/gmid/pfet_01v8.tsv build/gmid/nfet_01v8_lvt.tsv
 CTRL       := build/rtl/rr_ctrl.spice
 
-.PHONY: all build gmid rtl pce test unit signoff clean powerloss plots
+.PHONY: all build gmid rtl pce test unit signoff clean powerloss plots crossings
 
 #--- main job --------------------------------------------------------------------
 all: build pce
@@ -64,3 +64,10 @@ powerloss: build
 # Datasheet curves in doc/plots, from the last signoff run and two bench runs at tt.
 plots: build
 	$(TCLSH) scripts/plots.tcl
+
+# Block benches at the crossings of the specification's ranges, kept in doc/runs.
+crossings: build
+	mkdir -p doc/runs
+	echo "# Written by make crossings: block benches of scripts/crossings.toml on the schematic." > doc/runs/crossings.txt
+	set -o pipefail; $(SIGNOFF) sim scripts/crossings.toml pgth biasstart lsw por enin clkin \
+		--out build/signoff/crossings | tee -a doc/runs/crossings.txt
