@@ -112,7 +112,8 @@ make test     # the project's own tests, then signoff run on each configuration 
 `bash .ci/run` is what CI runs: it installs the Debian packages the scripts use (tcl, tcllib,
 make, rsync), runs `make build` and `make test`, and prints `signoff/pending`. `make powerloss`
 records a run of power-down with the input removed until POR, then restored, in
-`doc/runs/powerloss_tt.txt`, and `make plots` the curves of section 2 (it needs Debian's
+`doc/runs/powerloss_tt.txt`, `make crossings` runs the block benches at the crossings of the
+specification's ranges into `doc/runs/crossings.txt`, and `make plots` the curves of section 2 (it needs Debian's
 gnuplot-nox, which CI does not use).
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`).
