@@ -38,6 +38,7 @@ rone   vst    one  10k
 .csparam t1 = {t1}
 .csparam t2 = {t2}
 .csparam t3 = {t3}
+.csparam t4 = {t4}
 
 .control
 set num_threads=1
@@ -52,6 +53,11 @@ let pord = v(por_n) - half
 meas tran tlow when v(vst)=0.5 rise=1
 meas tran vrise_v find v(vst) when pord=0 rise=1 td=$&tlow
 meas tran vfall_v find v(vst) when pord=0 fall=1 td=$&t2
+
+*--- reset asserted at the end of the low hold ---------------------------------
+* vfall_v alone would also take a crossing on the second rise, so por_n is
+* also read at the end of the low hold, where it must be low.
+meas tran por_held_v find v(por_n) at=$&t4
 
 *--- reset held on the first ramp ------------------------------------------------
 * por_n over storage while storage is between 0.5 and 0.9 V on the way up. A

@@ -9,7 +9,7 @@
 * 0.5 um because drain-induced gain at 1.95 V otherwise lifts ff_hot over 200 nA.
 * gm/ID 20, L 1 um, ID 8 nA
 xmpd  ib    ib    vst   vst   sky130_fd_pr__pfet_01v8      w=5.65  l=1     ad=1.64  as=1.64  pd=11.9  ps=11.9
-* gm/ID 20, L 1 um, ID 8 nA: fourteen units of MPD for 65 nA at ss_cold and 1.0 V
+* gm/ID 20, L 1 um, ID 8 nA: eighteen units of MPD for 65 nA at ss_cold and 1.0 V
 xmpua en    ib    vst   vst   sky130_fd_pr__pfet_01v8      w=5.65  l=1     ad=1.64  as=1.64  pd=11.9  ps=11.9
 xmpub en    ib    vst   vst   sky130_fd_pr__pfet_01v8      w=5.65  l=1     ad=1.64  as=1.64  pd=11.9  ps=11.9
 xmpuc en    ib    vst   vst   sky130_fd_pr__pfet_01v8      w=5.65  l=1     ad=1.64  as=1.64  pd=11.9  ps=11.9
@@ -24,6 +24,10 @@ xmpuk en    ib    vst   vst   sky130_fd_pr__pfet_01v8      w=5.65  l=1     ad=1.
 xmpul en    ib    vst   vst   sky130_fd_pr__pfet_01v8      w=5.65  l=1     ad=1.64  as=1.64  pd=11.9  ps=11.9
 xmpum en    ib    vst   vst   sky130_fd_pr__pfet_01v8      w=5.65  l=1     ad=1.64  as=1.64  pd=11.9  ps=11.9
 xmpun en    ib    vst   vst   sky130_fd_pr__pfet_01v8      w=5.65  l=1     ad=1.64  as=1.64  pd=11.9  ps=11.9
+xmpuo en    ib    vst   vst   sky130_fd_pr__pfet_01v8      w=5.65  l=1     ad=1.64  as=1.64  pd=11.9  ps=11.9
+xmpup en    ib    vst   vst   sky130_fd_pr__pfet_01v8      w=5.65  l=1     ad=1.64  as=1.64  pd=11.9  ps=11.9
+xmpuq en    ib    vst   vst   sky130_fd_pr__pfet_01v8      w=5.65  l=1     ad=1.64  as=1.64  pd=11.9  ps=11.9
+xmpur en    ib    vst   vst   sky130_fd_pr__pfet_01v8      w=5.65  l=1     ad=1.64  as=1.64  pd=11.9  ps=11.9
 
 *--- Schmitt input ----------------------------------------------------------
 * switch: at 1.0 V storage and ss_cold both stacks are subthreshold, so the

@@ -38,10 +38,15 @@ rr_por             ``por_n`` half high at 0.5 to 0.6 V,    Every PMOS off there 
 rr_por             Falling threshold 0.548 V at ff_hot     Hysteresis PMOS too strong              Weaker hysteresis PMOS (0.647 V)
 rr_por             ``por_n`` followed storage to half of   Nothing drives ``por_n`` below about    100 fF MIM from ``por_n`` to ground and
                    its level on 1 to 10 us ramps           0.4 V, and the load's gates couple it   a wider lvt pull-down (leak 0.02)
-rr_por             Rising threshold 1.55 to 1.81 V on      The reference cannot run below about    Open after two attempts (smaller core
-                   2.5 and 10 us ramps, and a wrong        0.9 V, then the start-up injector       devices, a start-up capacitor, more
-                   falling threshold after them            overshoots for microseconds while its   detector copies, bounded pull-downs);
-                                                           release capacitor charges               rows por_rise, por_fall, por_cold open
+rr_por             Rising threshold 1.55 to 1.81 V on      The reference cannot run below about    Third attempt: during reset a pull-down
+                   2.5 and 10 us ramps, and a wrong        0.9 V, then the start-up injector       from storage alone sets the rising
+                   falling threshold after them            overshoots for microseconds while its   threshold, released by por_n; start-up
+                                                           release capacitor charges; below 0.7 V  released on core current; skewed first
+                                                           the detector output floats and falling  inverter. Earlier attempts (smaller
+                                                           storage couples it below ground         core, start-up capacitor, more detector
+                                                                                                   copies, bounded pull-downs) failed
+rr_enin            Pull-up 51 nA at ss_cold, 1.0 V after   The new rr_por feeds 6 nA at ss_cold    18 mirror units instead of 14 (65 nA)
+                   the POR's third attempt                 instead of 8 nA
 rr_enin            Falling threshold 0.10 V at ss_cold     Both Schmitt stacks are subthreshold    Open; lvt input pair brought the rising
                    with storage at 1.0 V                   there and the feedback PMOS sees full   threshold to 0.53 V
                                                            storage on its gate

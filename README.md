@@ -5,8 +5,8 @@ microcontroller. A floating 100 kHz source drives it through 200 ohm. The macro 
 off-chip 10 nF storage capacitor, starts itself from empty storage, and connects the MCU rail
 through a PMOS load switch once power-good is asserted. An enable input puts it into a
 power-down state in which power-good and the switch hold, and a wake-up returns it to active
-rectification with a defined sequence. Every block runs from storage and is hand-written SPICE
-on the kit's devices; the sequencing logic is SystemVerilog synthesised to kit cells.
+rectification with a defined sequence. Every block runs from storage and is a SPICE subcircuit on
+the kit's devices; the sequencing logic is SystemVerilog synthesised to kit cells.
 
 ## 1  Block diagram
 
