@@ -101,7 +101,25 @@ sum fits at tt once the reference is budgeted; the wake charge term of 29 us; th
 whose PNPs add at most 3.4 us to the passive charge and leave power-down storage unchanged; and
 the CI total of about 19 minutes on 8 cores.
 
-5  Status of the serious findings at tt
+5  Finding of the wake bench
+============================
+
+The wake bench showed one more fault of the plan. The change was reviewed by a reviewer who had
+only the specification and the changed plan.
+
+=====  ================================================  ========  ================================================  ==========================================
+Id     Failing case                                      Severity  Fix                                               Covered by
+=====  ================================================  ========  ================================================  ==========================================
+W1     Wake-up at tt, 1.9 V peak: the first ``clk``      serious   ``act`` is set at the second ``clk`` edge after   ``wake``: ``pg_min_v`` 1.18 V against
+       edge came 1.2 us after ``ok``, comparator N                 ``ok``; wake-up and cold start take one source    ``vpd_v`` 1.21 V (was 1.05 V); logic
+       still reported on with ``inn`` at 0 V, and MP2              cycle more                                        bench sequence; ``wake`` ``err_pct``
+       and MN2 shorted storage for 0.6 us (1.19 to                                                                   at most 1.2%
+       1.06 V)
+=====  ================================================  ========  ================================================  ==========================================
+
+REVIEW_W
+
+6  Status of the serious findings at tt
 =======================================
 
 The figures below are from the sign-off run of the schematic that the datasheet's results

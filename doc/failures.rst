@@ -52,6 +52,10 @@ rr_enin            Falling threshold 0.10 V at ss_cold     Both Schmitt stacks a
                                                            storage on its gate
 rr_enin            Pull-up reference settled in over       Mirror gate about 1 pF                  Shorter devices
                    40 us at ss_cold, 1.05 V
+rr_ctrl            At a wake-up (tt, 1.9 V peak) both      act rose 1.2 us after ok, before the    act is set at the second clk edge after
+                   switches turned on, and storage fell    comparator's sinks (about 0.9 pF of     ok (ok_seen flip-flop), a whole source
+                   from 1.19 V to 1.06 V in 0.6 us         mirror gate) had pulled its output      cycle later
+                   through MP2 and MN2                     node low after run rose
 rr_ctrl            Yosys turned the reset latch into a     ``always_latch`` with a reset reads as  Kit latch with reset (dlrtp_1)
                    plain latch whose gate and data carry   a plain latch with logic around it      placed in the RTL
                    the reset, so POR release races the

@@ -23,13 +23,22 @@ module rr_ctrl (
     assign run = en & por_n;
 
     //--- act -----------------------------------------------------------------
-    // Cleared at once by run, set by the first clk after the bias is ok, so the
-    // comparators take over at a known phase of the source.
+    // Cleared at once by run. ok is taken at one clk edge and act set at the
+    // next, so the comparators' mirrors have a whole source cycle to settle
+    // after the bias reports ok; set earlier, a comparator whose output had not
+    // yet fallen turned its switch on against the lower half.
+    logic ok_seen;
+
     always_ff @(posedge clk or negedge run)
-        if (!run)
-            act <= 1'b0;
-        else if (ok)
-            act <= 1'b1;
+        if (!run) begin
+            ok_seen <= 1'b0;
+            act     <= 1'b0;
+        end else begin
+            if (ok)
+                ok_seen <= 1'b1;
+            if (ok_seen)
+                act <= 1'b1;
+        end
 
     //--- wake-up counter -----------------------------------------------------
     // Storage sags below the monitor's threshold in power-down, so pg follows
