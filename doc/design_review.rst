@@ -117,7 +117,28 @@ W1     Wake-up at tt, 1.9 V peak: the first ``clk``      serious   ``act`` is se
        1.06 V)
 =====  ================================================  ========  ================================================  ==========================================
 
-REVIEW_W
+The reviewer of that change found the faults below. None is fixed yet; each is on the pending
+list.
+
+=====  ================================================  ========  ================================================  ==========================================
+Id     Failing case                                      Severity  Suggested fix                                     Covered by
+=====  ================================================  ========  ================================================  ==========================================
+V1     By hand, at ss_cold and 1.9 V peak with ``en``    serious   Tie the comparator's output node to its off       Not yet: ``wake`` at one release phase
+       released at the worst source phase, the extra               state in power-down, so a slow sink fails safe,   reads 1.17% at ss_cold, 1.9 V; a sweep
+       cycle leaves the period mean at 60 us about 4%              and return ``act`` to the first edge              of the release phase is not run
+       short (8 + 5 + 20 + 29 = 62 us)
+V2     One cycle of wait is not shown to cover the       medium    A settling budget and row at ss_cold from 1.0 V   Not yet
+       comparators' settling at ss_cold from 1.0 V                 storage, or the fail-safe tie of V1
+       storage (5 to 9.6 us of slewing alone)
+V3     ``ok`` at 56% of final current, not 70%           low       Raise ``ok``'s threshold or restate the figure    Pending (bias-ok)
+V4     A ``clk`` rise when ``rr_clkin`` powers up can    low       Hold ``ok_seen`` clear for one ``clk`` low phase  Not yet: no bench pulses ``en`` briefly
+       set ``ok_seen``, so ``act`` can follow 7.5 us               after ``run`` rises
+       after ``run`` at another phase than ``inp``
+       rising
+=====  ================================================  ========  ================================================  ==========================================
+
+The reviewer found sound: cold start at 125 us by the budget, power-down and POR sequences with
+``ok_seen``, the counter and the reset.
 
 6  Status of the serious findings at tt
 =======================================
@@ -129,23 +150,24 @@ table quotes, at tt and 2.0 V peak unless a corner is named.
 Id     Shown by
 =====  =========================================================================================
 O1     ``loop``: one turn-on a cycle on each side in all 36 runs (3 corners, 3 amplitudes,
-       4 samples); threshold seen -103 mV at the gate's half-storage crossing; turn-on 24 ns,
-       turn-off 383 ns
-O2     ``wake``: ``vact_v`` 1.824 V, ``vwake_v`` 1.822 V, ``err_pct`` 0.095%
-M1     ``wake``: ``pg_min_v`` 1.275 V across power-down and wake-up (1.134 V at ss_cold, 1.9 V)
-M2     ``make powerloss``: input removed in power-down, POR fell at 0.707 V, ``pg`` lost; input
-       restored at 320 us, ``pg`` back 61 us later with ``en`` released by the unpowered MCU
+       4 samples); threshold seen -104 mV at the gate's half-storage crossing; turn-on 24 ns,
+       turn-off 385 ns
+O2     ``wake``: ``vact_v`` 1.824 V, ``vwake_v`` 1.819 V, ``err_pct`` 0.28%
+M1     ``wake``: ``pg_min_v`` 1.270 V across power-down and wake-up (1.130 V at ss_cold, 1.9 V)
+M2     ``make powerloss`` (before the last changes to rr_por, rr_enin and rr_ctrl): input
+       removed in power-down, POR fell at 0.707 V, ``pg`` lost; input restored at 320 us,
+       ``pg`` back 61 us later with ``en`` released by the unpowered MCU
 M3     ``wake``: ``pg_min_v`` as M1; logic bench: ``pg held in power-down`` passes
-B1     ``wake``: ``vpd_v`` 1.292 V (1.163 V at ss_cold, 1.9 V) against POR falling of 0.63 to
-       0.80 V on slow ramps (``por``, 3 corners, 4 samples)
-B2     ``coldstart``: POR released 19.4 us after start (33 us at ss_cold, 1.9 V), ``pg`` at
-       41.2 us (91.3 us at ss_cold, 1.9 V)
-S1     ``wake``: ``en`` release to ``ens`` 7.9 us (10.8 us at ss_cold); ``err_pct`` as O2
+B1     ``wake``: ``vpd_v`` 1.292 V (1.163 V at ss_cold, 1.9 V) against POR falling of 0.69 to
+       0.85 V (``por``, 3 corners, 4 samples)
+B2     ``coldstart``: POR released 12.7 us after start (25.3 us at ss_cold, 1.9 V), ``pg`` at
+       71.3 us (91.3 us at ss_cold, 1.9 V)
+S1     ``wake``: ``en`` release to ``ens`` 8.8 us (12.5 us at ss_cold); ``err_pct`` as O2
 S2     ``coldstart`` and ``wake`` run with three kit PNP units on each of ``inp`` and ``inn``
-S3     ``coldstart``: ``pg_early`` 0, ``act_early`` 0; ``por``: ``por_leak`` at most 0.018
+S3     ``coldstart``: ``pg_early`` 0, ``act_early`` 0; ``por``: ``por_leak`` at most 0.063,
+       ``por_held`` at most 0.0001 V
 S4     ``wake``: ``pg_min_v`` as M1, with ``rr_bias`` on ``mon``
 =====  =========================================================================================
 
-Still open: the POR thresholds on fast rises (R4 and R5 rows por_rise, por_fall and
-por_cold), the comparator turn-off against the plan's 150 ns budget (O3), and the unpowered
-pad clamp of R2, which no bench models. They are listed in the pending list.
+Still open: the comparator turn-off against the plan's 150 ns budget (O3), the unpowered pad
+clamp of R2, which no bench models, and V1 to V4. They are listed in the pending list.

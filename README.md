@@ -36,15 +36,15 @@ and every condition the row names; the worst point is given.
 
 | row | limit | result (worst point) | range over all points | status |
 |---|---|---|---|---|
-| pce, PCE, every corner | at least 70% | 93.8% (ff_hot, 2.1 V peak) | 93.8 to 95.3% | met on the schematic; extracted core not built |
-| pce_tt, PCE at tt | at least 70% | 95.1% (2.1 V peak) | 95.1 to 95.2% | met |
-| pg_time, power-good from empty storage | at most 300 us | 91.3 us (ss_cold, 1.9 V) | 41 to 91 us | met |
-| wake, storage 60 us after enable | within 2% | 0.36% (ss_cold, 1.9 V) | 0.06 to 0.36% | met on the schematic; extracted core not built |
+| pce, PCE, every corner | at least 70% | 93.9% (ff_hot, 2.1 V peak) | 93.9 to 95.3% | met on the schematic; extracted core not built |
+| pce_tt, PCE at tt | at least 70% | 95.1% (2.1 V peak) | 95.1 to 95.3% | met |
+| pg_time, power-good from empty storage | at most 300 us | 91.3 us (ss_cold, 1.9 V) | 71 to 91 us | met |
+| wake, storage 60 us after enable | within 2% | 1.17% (ss_cold, 1.9 V) | 0.21 to 1.17% | met on the schematic at one release phase; extracted core not built |
 | pg_rise, power-good rising, 16 samples | 0.95 to 1.65 V | 1.200 V (ff_hot) | 1.200 to 1.392 V | met |
 | pg_hyst, hysteresis, 16 samples | 80 to 250 mV | 142 mV (ff_hot) | 142 to 170 mV | met |
-| iq_active, tt, 1.8 V | at most 12 uA | 1.89 uA | | met |
-| iq_pd, tt, 1.8 V | at most 300 nA | 156 nA | | met |
-| iq_pd_fast, ff_hot, 1.8 V (stretch) | at most 1 uA | 280 nA | | met, printed only |
+| iq_active, tt, 1.8 V | at most 12 uA | 1.88 uA | | met |
+| iq_pd, tt, 1.8 V | at most 300 nA | 142 nA | | met |
+| iq_pd_fast, ff_hot, 1.8 V (stretch) | at most 1 uA | 264 nA | | met, printed only |
 | diode_loop, turn-ons a cycle, 4 samples | exactly 1 | 1 | 1 in all 36 runs | met |
 | bias_start | at most 10 us | 0.88 us (ss_cold, 1 us ramp) | 0 to 0.88 us | met |
 | logic_reset, unknown outputs | 0 | 0 | | met (Icarus, RTL and kit-cell netlist) |
@@ -54,24 +54,24 @@ The project's own rows, from the plan's budgets and its reviews, are below.
 
 | row | limit | result (worst point) | status |
 |---|---|---|---|
-| por_rise, 3 corners, 4 samples, 2.5 us and 1 ms rises | 0.85 to 1.20 V | 1.81 V (ff_hot, 2.5 us); 0.98 to 1.10 V on 1 ms rises | missed on fast rises |
-| por_fall, same | 0.60 to 0.85 V | no fall in one ss_cold sample after 2.5 us; 0.63 to 0.80 V after 1 ms rises | missed after fast rises |
-| por_leak, POR output over storage from 0.5 to 0.9 V | at most 0.1 | 0.024 (ff_hot, 2.5 us) | met |
-| por_cold, storage at POR release in cold start | 0.85 to 1.20 V | 1.216 V (ss_cold, 2.1 V) | missed at one point |
+| por_rise, 3 corners, 4 samples, 2.5 us and 1 ms rises | 0.85 to 1.20 V | 1.168 V (ss_cold, 2.5 us); 0.97 to 1.17 V in all | met |
+| por_fall, same | 0.60 to 0.85 V | 0.846 V (ss_cold, 1 ms); 0.69 to 0.85 V in all | met |
+| por_leak, POR output over storage from 0.5 to 0.9 V | at most 0.1 | 0.063 (ff_hot, 2.5 us) | met |
+| por_held, POR output after a hold at 0.4 V | at most 0.1 V | 0.0001 V | met |
+| por_cold, storage at POR release in cold start | 0.85 to 1.20 V | 1.104 V (ss_cold, 2.0 V); 0.99 to 1.10 V in all | met |
 | pg_early, act_early, in cold start | 0 | 0 | met |
 | pd_storage, settled power-down storage | at least 1.0 V | 1.163 V (ss_cold, 1.9 V) | met |
-| pg_hold, lowest power-good level across power-down | at least 0.8 V | 1.134 V (ss_cold, 1.9 V) | met |
+| pg_hold, lowest power-good level across power-down | at least 0.8 V | 1.130 V (ss_cold, 1.9 V) | met |
 | act_hold_pce, act_hold_loop | 0 | 0 | met |
 | lsw_ron, load-switch on-resistance | at most 50 ohm | 39.2 ohm (ss_cold) | met |
 
-Other figures of the same run, printed by the benches: comparator turn-on 15 to 31 ns and
-turn-off 355 to 410 ns after the current reverses; `in - vst` of -68 to -127 mV where the gate
-crosses half storage on turn-off; release of `en` to `ens` 5.3 to 10.8 us; settled power-down
-storage 1.16 to 1.45 V; storage at POR release in cold start 1.10 to 1.22 V. The whole
-`signoff run` took 12.4 minutes on 8 cores (88 minutes of CPU), and `.ci/run` on a clean
-clone 15 minutes. `make powerloss` at tt: with
-the input removed in power-down, the POR fell at 0.707 V and `pg` was lost; 61 us after the
-input returned, `pg` was back.
+Other figures of the same run, printed by the benches: comparator turn-on 16 to 36 ns and
+turn-off 357 to 475 ns after the current reverses; `in - vst` of -67 to -165 mV where the gate
+crosses half storage on turn-off; release of `en` to `ens` 5.8 to 12.5 us; settled power-down
+storage 1.16 to 1.45 V; POR released 7.5 to 25 us into a cold start. The whole `signoff run`
+took about 13 minutes on 8 cores, and `.ci/run` on a clean clone 13 minutes. `make powerloss` at
+tt: with the input removed in power-down, the POR fell at 0.707 V and `pg` was lost; 61 us after
+the input returned, `pg` was back (run before the last changes to rr_por, rr_enin and rr_ctrl).
 
 The plots below are written by `make plots` (gnuplot) from the same run's PCE figures and from
 the wake and coldstart benches at tt and 2.0 V peak, on the schematic.
@@ -90,7 +90,7 @@ The macro `rr_top` has the pins below.
 | `vst` | supply | storage, 1.6 to 1.95 V in operation and supply of every block |
 | `gnd` | supply | ground and substrate |
 | `vout` | output | MCU rail behind the PMOS load switch |
-| `en` | input | enable, storage domain, pulled up by about 130 nA (60 to 200 nA over corners) with a Schmitt input; low is power-down |
+| `en` | input | enable, storage domain, pulled up by about 125 nA (65 nA at ss_cold with storage at 1.0 V, 180 nA at ff_hot) with a Schmitt input; low is power-down |
 | `pg` | output | power-good, storage domain, frozen until a wake-up completes |
 | `rdy` | output | the wake-up has completed and `pg` follows the monitor |
 
