@@ -154,9 +154,9 @@ O1     ``loop``: one turn-on a cycle on each side in all 36 runs (3 corners, 3 a
        turn-off 385 ns
 O2     ``wake``: ``vact_v`` 1.824 V, ``vwake_v`` 1.819 V, ``err_pct`` 0.28%
 M1     ``wake``: ``pg_min_v`` 1.270 V across power-down and wake-up (1.130 V at ss_cold, 1.9 V)
-M2     ``make powerloss`` (before the last changes to rr_por, rr_enin and rr_ctrl): input
-       removed in power-down, POR fell at 0.707 V, ``pg`` lost; input restored at 320 us,
-       ``pg`` back 61 us later with ``en`` released by the unpowered MCU
+M2     ``make powerloss``: input removed in power-down, POR fell at 0.781 V, ``pg`` lost;
+       input restored at 320 us, ``pg`` back 61 us later with ``en`` released by the
+       unpowered MCU
 M3     ``wake``: ``pg_min_v`` as M1; logic bench: ``pg held in power-down`` passes
 B1     ``wake``: ``vpd_v`` 1.292 V (1.163 V at ss_cold, 1.9 V) against POR falling of 0.69 to
        0.85 V (``por``, 3 corners, 4 samples)

@@ -70,8 +70,8 @@ turn-off 357 to 475 ns after the current reverses; `in - vst` of -67 to -165 mV 
 crosses half storage on turn-off; release of `en` to `ens` 5.8 to 12.5 us; settled power-down
 storage 1.16 to 1.45 V; POR released 7.5 to 25 us into a cold start. The whole `signoff run`
 took about 13 minutes on 8 cores, and `.ci/run` on a clean clone 13 minutes. `make powerloss` at
-tt: with the input removed in power-down, the POR fell at 0.707 V and `pg` was lost; 61 us after
-the input returned, `pg` was back (run before the last changes to rr_por, rr_enin and rr_ctrl).
+tt: with the input removed in power-down, the POR fell at 0.781 V and `pg` was lost; 61 us after
+the input returned, `pg` was back.
 
 The plots below are written by `make plots` (gnuplot) from the same run's PCE figures and from
 the wake and coldstart benches at tt and 2.0 V peak, on the schematic.
