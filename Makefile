@@ -35,12 +35,12 @@ $(GMID) &: gmid/sweep.tcl gmid/gmid.tcl
 #--- logic as kit cells ----------------------------------------------------------
 rtl: $(CTRL)
 
-build/rtl/rr_ctrl.json: rtl/rr_ctrl.sv scripts/synth.tcl
+build/rtl/rr_ctrl.json: rtl/rr_ctrl.sv rtl/synth.tcl
 	mkdir -p build/rtl
-	SYNTH_OUT=build/rtl TMPDIR=/tmp $(YOSYS) -q -l build/rtl/synth.log -c scripts/synth.tcl
+	SYNTH_OUT=build/rtl TMPDIR=/tmp $(YOSYS) -q -l build/rtl/synth.log -c rtl/synth.tcl
 
-$(CTRL): build/rtl/rr_ctrl.json scripts/ctrl_spice.tcl
-	$(TCLSH) scripts/ctrl_spice.tcl $< $(KIT_SPICE) $@
+$(CTRL): build/rtl/rr_ctrl.json rtl/ctrl_spice.tcl
+	$(TCLSH) rtl/ctrl_spice.tcl $< $(KIT_SPICE) $@
 
 #--- drawn core -------------------------------------------------------------------
 layout: $(LAYOUT)
@@ -78,22 +78,22 @@ powerloss: build
 # Datasheet curves in doc/plots, from the last signoff run and two bench runs at tt,
 # and the core's layout.
 plots: build
-	$(TCLSH) scripts/plots.tcl
+	$(TCLSH) doc/plots/plots.tcl
 	$(PYTHON_EXE) doc/plots/layout.py $(LAYOUT) doc/plots/rr_core_layout.png
 
 # Block benches at the crossings of the specification's ranges, kept in doc/runs.
 crossings: build
 	mkdir -p doc/runs
-	echo "# Written by make crossings: block benches of scripts/crossings.toml on the schematic." > doc/runs/crossings.txt
-	set -o pipefail; $(SIGNOFF) sim scripts/crossings.toml pgth biasstart lsw por enin clkin \
+	echo "# Written by make crossings: block benches of benches/crossings.toml on the schematic." > doc/runs/crossings.txt
+	set -o pipefail; $(SIGNOFF) sim benches/crossings.toml pgth biasstart lsw por enin clkin \
 		--out build/signoff/crossings | tee -a doc/runs/crossings.txt
 
 # Whole-macro benches on the extracted core at the same crossings, 1.9 V peak.
 crossings-macro: build
 	mkdir -p doc/runs
-	echo "# Written by make crossings-macro: whole-macro benches of scripts/crossings.toml, extracted core, 1.9 V peak." > doc/runs/crossings_macro.txt
+	echo "# Written by make crossings-macro: whole-macro benches of benches/crossings.toml, extracted core, 1.9 V peak." > doc/runs/crossings_macro.txt
 	echo "# Tree: $$(git describe --always --dirty 2>/dev/null)" >> doc/runs/crossings_macro.txt
-	set -o pipefail; $(SIGNOFF) sim scripts/crossings.toml pce loop coldstart wake --at vpk=1.9 $(SIMFLAGS) \
+	set -o pipefail; $(SIGNOFF) sim benches/crossings.toml pce loop coldstart wake --at vpk=1.9 $(SIMFLAGS) \
 		--out build/signoff/crossings_macro | tee -a doc/runs/crossings_macro.txt
 
 # Wake-up at eight release phases at each corner, 1.9 V peak, kept in doc/runs.

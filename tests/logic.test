@@ -8,7 +8,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 
 # One Icarus run of both views serves both tests.
-catch {exec tclsh [file join $root scripts logic_bench.tcl] 2>@1} output
+catch {exec tclsh [file join $root rtl logic_bench.tcl] 2>@1} output
 
 test logic-views {RTL and kit-cell netlist pass the sequence and reset test} -body {
     regexp -all -line {^(rtl|gates)_failures = 0$} $output

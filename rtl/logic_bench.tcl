@@ -6,7 +6,7 @@
 set root    [file dirname [file dirname [file normalize [info script]]]]
 set models  $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 set work    [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : [file join $root build logic]}]
-set bench   [file join $root tests logic rr_ctrl_tb.sv]
+set bench   [file join $root rtl rr_ctrl_tb.sv]
 file mkdir $work
 
 #--- one run per view --------------------------------------------------------

@@ -3,7 +3,7 @@
 # plots.tcl   datasheet curves from sign-off results and runs
 #=============================================================================
 
-set root   [file dirname [file dirname [file normalize [info script]]]]
+set root   [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 set build  [file join $root build plots]
 set plots  [file join $root doc plots]
 set values [expr {$argc ? [lindex $argv 0] : [file join $root build signoff rattle spec values.csv]}]

@@ -180,4 +180,4 @@ extracted core after three recorded attempts; PCE holds at 93% or more with it.
 | `doc/design_review.rst` | findings of the plan's reviews, with their fixes and the benches that cover them |
 | `doc/failures.rst` | design failures met, with their causes and fixes |
 | `doc/runs/` | recorded runs too long for CI (wake-up sweep, crossings, power loss) |
-| `doc/plots/` | datasheet curves and the layout plot, with their generators (`scripts/plots.tcl`, `doc/plots/layout.py`) |
+| `doc/plots/` | datasheet curves and the layout plot, with their generators (`doc/plots/plots.tcl`, `doc/plots/layout.py`) |
