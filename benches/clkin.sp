@@ -24,6 +24,7 @@ rin    src    inp  30
 xdut   inp vst 0 run clk  rr_clkin
 xff1   clk    d    one  0  0  vst  vst  q1  sky130_fd_sc_hd__dfrtp_1
 xff2   clk    d    one  0  0  vst  vst  q2  sky130_fd_sc_hd__dfrtp_1
+xff3   clk    d    one  0  0  vst  vst  q3  sky130_fd_sc_hd__dfrtp_1
 vone   one    0    {vdd}
 vd     d      0    0
 
@@ -47,7 +48,15 @@ meas tran t_clk when clkd=0 rise=1 td=20u
 meas tran isup  avg i(vsup) from=20u to=60u
 let delay_ns = (t_clk - t_in) * 1e9
 let iavg_ua  = -isup * 1e6
-print rises_per_cycle falls_per_cycle delay_ns iavg_ua
+
+*--- edges at the clock pins, 20 to 80% as the kit's Liberty measures them ---
+meas tran vclk avg v(vst) from=20u to=60u
+let v20 = 0.2 * vclk
+let v80 = 0.8 * vclk
+meas tran t_rise trig v(clk) val=$&v20 rise=1 td=20u targ v(clk) val=$&v80 rise=1 td=20u
+meas tran t_fall trig v(clk) val=$&v80 fall=1 td=20u targ v(clk) val=$&v20 fall=1 td=20u
+let edge_ns = 1e9 * (t_rise * (t_rise ge t_fall) + t_fall * (t_fall gt t_rise))
+print rises_per_cycle falls_per_cycle delay_ns iavg_ua edge_ns
 .endc
 
 .end
