@@ -144,3 +144,34 @@ pgth               Hysteresis read 25 mV high              Comparator lag at 2 m
 lsw                Leakage read 21 nA                      Current step stayed on after the        Step ends first
                                                            switch opened
 =================  ======================================  ======================================  ======================================
+
+5  Model, logic and flow
+========================
+
+The failures below were met while the Verilog-A model, the logic's co-simulation bench and the
+logic's stock flow were built, or were found by them.
+
+=================  ======================================  ======================================  ======================================
+Where              Symptom                                 Cause                                   Fix
+=================  ======================================  ======================================  ======================================
+rr_clkin           Flow: one max-slew violation, clk       The Schmitt stage's long devices drive  Two minimum inverters ahead of the
+                   fell in 1.82 ns (20 to 80%) at ss_cold  ``out`` slowly into the output stage    output stage, 82 ps at worst; row
+                   against the kit's 1.5 ns                                                        clk_edge
+Model wrapper      Co-simulation: ``rdy`` at the second    The ADC bridge read 0.45 to 0.55 V as   One threshold at 0.5 V for both levels
+                   clk edge after ``act``, not the fourth  X, and Icarus counts 0 to X and X to 1
+                                                           as two rising edges
+Model extraction   MOS-diode current overstated 3 times    A square-law fit through 0.4 V, where   Fit through 0.6 and 0.8 V; the 0.4 V
+                   at 0.6 V                                the PMOS is in weak inversion           current is printed for the record
+Model extraction   Comparator thresholds split by 0.6 mV   The comparator's delay at a 2 mV/us     Sweep at 0.5 mV/us; the thresholds
+                                                           sweep                                   agree within 0.01 mV
+Model extraction   Planted slow ``ok``: switch bench gave  The switch and comparator benches took  ``act`` rises at a fixed 12 us after
+                   no figure, model bench failed           ``act`` from ``ok``                     ``run`` in those two benches
+Model record       1 and 3 kHz, 10 nF: storage follows     The comparators open only at -13 mV,    Open, listed in pending. The macro
+                   the source down to 0.8 V each cycle,    0.6 mA of reverse current through the   holds from 10 kHz
+                   ``act`` drops and ``rdy`` never comes   switch, while 10 nF follows a 1 kHz
+                                                           source's fall with 130 uA or less
+Logic bench        ``mon`` fell with ``rdy`` in every      The kit's functional models give the    The bench checks that ``mon`` never
+                   logic simulation                        delay cells no delay                    falls before ``rdy``; the delay is
+                                                                                                   seen only in the transistor benches
+=================  ======================================  ======================================  ======================================
+

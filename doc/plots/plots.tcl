@@ -46,6 +46,7 @@ dict for {corner points} $pce {
 gnuplot [join [list \
     "set terminal pngcairo size 520,360 font ',10' noenhanced" \
     "set output '[file join $plots pce.png]'" \
+    "set title 'Transistors, extracted core: PCE at 100 kHz, signoff run'" \
     "set xlabel 'source peak, differential (V)'" \
     "set ylabel 'PCE (%)'" \
     "set yrange \[70:100\]" \
@@ -55,7 +56,7 @@ gnuplot [join [list \
 
 #--- waveforms of one bench run ----------------------------------------------
 # signoff writes the run's deck; a copy of it also writes the nodes to plot.
-proc waveform {root build bench nodes} {
+proc waveform {root build bench nodes {run_on 0}} {
     set out [file join $build $bench]
     # signoff exits 1 when a row misses; the run's deck is what is wanted here
     catch {exec signoff sim [file join $root signoff rattle.toml] $bench --corner tt --at vpk=2.0 --out $out}
@@ -67,6 +68,11 @@ proc waveform {root build bench nodes} {
     set in [open [file join $run run.sp] r]
     set deck [read $in]
     close $in
+    # The cold-start bench stops once pg rises; the plot goes on to show the
+    # switch closing and the rail settling.
+    if {$run_on && ![regsub -line {^\s*stop when .*$} $deck "" deck]} {
+        error "no stop line in the deck of $bench"
+    }
     set vectors [join [lmap node $nodes {string cat "v(" $node ")"}] " "]
     set data [file join $run plot.dat]
     if {![regsub -line {^(\s*)run$} $deck "\\1save $vectors\n\\1run\n\\1wrdata $data $vectors" deck]} {
@@ -87,18 +93,20 @@ set data [waveform $root $build wake {vst pg en}]
 gnuplot [join [list \
     "set terminal pngcairo size 520,360 font ',10' noenhanced" \
     "set output '[file join $plots wake.png]'" \
+    "set title 'Transistors, extracted core: wake-up, wake bench at tt, 2.0 V peak'" \
     "set xlabel 'time (us)'" \
     "set ylabel 'V'" \
     "set grid" \
     "set key bottom right" \
     "plot '$data' using (\$1*1e6):2 with lines title 'storage', '' using (\$3*1e6):4 with lines title 'pg', '' using (\$5*1e6):6 with lines title 'en'"] \n]
 
-set data [waveform $root $build coldstart {vst pg}]
+set data [waveform $root $build coldstart {vst pg vout} 1]
 gnuplot [join [list \
     "set terminal pngcairo size 520,360 font ',10' noenhanced" \
     "set output '[file join $plots coldstart.png]'" \
+    "set title 'Transistors, extracted core: cold start, coldstart bench at tt, 2.0 V peak'" \
     "set xlabel 'time (us)'" \
     "set ylabel 'V'" \
     "set grid" \
     "set key bottom right" \
-    "plot '$data' using (\$1*1e6):2 with lines title 'storage', '' using (\$3*1e6):4 with lines title 'pg'"] \n]
+    "plot '$data' using (\$1*1e6):2 with lines title 'storage', '' using (\$3*1e6):4 with lines title 'pg', '' using (\$5*1e6):6 with lines title 'vout (load switch)'"] \n]

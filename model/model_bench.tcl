@@ -1,0 +1,53 @@
+#!/usr/bin/env tclsh
+#=============================================================================
+# model_bench.tcl   model parameters, then model against transistors
+#=============================================================================
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root model extract.tcl]
+source [file join $root model model_lib.tcl]
+
+set dir [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : [file join $root build model run]}]
+file mkdir $dir
+
+if {[catch {
+
+    #--- parameters from the block benches -----------------------------------
+    set params [extract::parameters $dir]
+    dict set params v_en_ref $env(SIGNOFF_VDD)
+    extract::write_params $params [file join $dir params.spice]
+    foreach {name unit scale} $model::printed {
+        puts [format "%-14s = %.6g" ${name}_$unit [expr {[dict get $params $name] * $scale}]]
+    }
+
+    #--- PCE at 100 kHz, 2.0 V peak ------------------------------------------
+    set conditions {vpk 2.0}
+    set transistor [extract::run [file join $dir pce_transistor] [file join $root benches pce.sp] \
+        pce_pct $conditions]
+    set model [model::run [file join $dir pce_model] pce {pce_pct} $conditions \
+        [file join $dir params.spice]]
+    set pce_transistor [dict get $transistor pce_pct]
+    set pce_model      [dict get $model pce_pct]
+    puts [format "pce_transistor_pct = %.4f" $pce_transistor]
+    puts [format "pce_model_pct      = %.4f" $pce_model]
+    puts [format "pce_err_pts        = %.4f" [expr {abs($pce_model - $pce_transistor)}]]
+
+    #--- one wake-up record ----------------------------------------------------
+    set names {vpd_v vwake_v}
+    set transistor [extract::run [file join $dir wake_transistor] [file join $root benches wake.sp] \
+        $names $conditions]
+    set model [model::run [file join $dir wake_model] wake $names $conditions \
+        [file join $dir params.spice]]
+    foreach name $names {
+        puts [format "%-20s = %.5f" ${name}_transistor [dict get $transistor $name]]
+        puts [format "%-20s = %.5f" ${name}_model [dict get $model $name]]
+    }
+    puts [format "wake_vst_err_mv = %.2f" \
+        [expr {1000 * abs([dict get $model vwake_v] - [dict get $transistor vwake_v])}]]
+    puts [format "wake_vpd_err_mv = %.2f" \
+        [expr {1000 * abs([dict get $model vpd_v] - [dict get $transistor vpd_v])}]]
+
+} message]} {
+    puts stderr "model_bench: $message"
+    exit 1
+}
