@@ -167,9 +167,14 @@ Model extraction   Comparator thresholds split by 0.6 mV   The comparator's dela
 Model extraction   Planted slow ``ok``: switch bench gave  The switch and comparator benches took  ``act`` rises at a fixed 12 us after
                    no figure, model bench failed           ``act`` from ``ok``                     ``run`` in those two benches
 Model record       1 and 3 kHz, 10 nF: storage follows     The comparators open only at -13 mV,    Open, listed in pending. The macro
-                   the source down to 0.8 V each cycle,    0.6 mA of reverse current through the   holds from 10 kHz
-                   ``act`` drops and ``rdy`` never comes   switch, while 10 nF follows a 1 kHz
-                                                           source's fall with 130 uA or less
+                   the source down each half-cycle, and    0.6 mA of reverse current through the   holds from 10 kHz. A one-off run of
+                   ``pg`` drops every cycle                switch at 1.8 V, while 10 nF follows a  the pce deck on the extracted core at
+                                                           1 kHz source's fall with 130 uA or      3 kHz, tt, 700 us, no load yet, shows
+                                                           less                                    the same: storage 1.97 to 1.36 V
+Model              At 3 kHz the model's storage fell to    Switch resistance and threshold were    Switch and comparator benches also run
+                   0.8 V, the transistors' to 1.36 V       taken at 1.8 V only; at 1.37 V the      at 1.4 V storage, and the model
+                                                           transistors open at -9.4 mV, not -13    follows a line through both; now
+                                                                                                   1.46 V against 1.36 V
 Logic bench        ``mon`` fell with ``rdy`` in every      The kit's functional models give the    The bench checks that ``mon`` never
                    logic simulation                        delay cells no delay                    falls before ``rdy``; the delay is
                                                                                                    seen only in the transistor benches

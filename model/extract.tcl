@@ -17,6 +17,10 @@ set ngbehavior=hsa
     # Each run names its deck and .param overrides, then one row per figure:
     # printed name, model parameter, scale to SI, and the sane range. The
     # ranges reject the sentinels (-1, 1 V, 100 V, 1 ms) as well as nonsense.
+    # The switch and comparator are also measured at this storage, so that
+    # the model can follow storage far below its active level.
+    variable low_storage 1.4
+
     variable runs {
         switch model/blocks/switch.sp {} {
             ron_p      ron_p     1     0.1     1e3
@@ -28,6 +32,13 @@ set ngbehavior=hsa
             vos_off    vos_off   1     -0.2    0.2
             td_on      td_on     1     -1e-7   1e-5
             td_off     td_off    1     -1e-7   1e-5
+        }
+        switch_low model/blocks/switch.sp {vstore $low_storage} {
+            ron_p      ron_p_low 1     0.1     1e3
+        }
+        cmp_low model/blocks/cmp.sp {vstore $low_storage} {
+            vos_on     vos_on_low  1   -0.2    0.2
+            vos_off    vos_off_low 1   -0.2    0.2
         }
         diode model/blocks/diode.sp {} {
             vt_d       vt_d      1     0       1.5
@@ -308,8 +319,10 @@ proc extract::run {folder deck names {overrides {}} {header ""} {netlist ""}} {
 proc extract::parameters {dir {header ""} {netlist ""}} {
     variable root
     variable runs
-    set params [dict create]
+    variable low_storage
+    set params [dict create v_low $low_storage]
     foreach {name deck overrides rows} $runs {
+        set overrides [subst -nocommands -nobackslashes $overrides]
         set names {}
         foreach {figure param scale lower upper} $rows {
             lappend names $figure

@@ -14,7 +14,7 @@ if {[catch {
 
     #--- parameters from the block benches -----------------------------------
     set params [extract::parameters $dir]
-    dict set params v_en_ref $env(SIGNOFF_VDD)
+    dict set params v_ref $env(SIGNOFF_VDD)
     extract::write_params $params [file join $dir params.spice]
     foreach {name unit scale} $model::printed {
         puts [format "%-14s = %.6g" ${name}_$unit [expr {[dict get $params $name] * $scale}]]

@@ -26,7 +26,11 @@ namespace eval model {
         en_rise   v    1
         en_fall   v    1
         ipu       na   1e9
-        v_en_ref  v    1
+        v_ref     v    1
+        v_low     v    1
+        ron_p_low ohm  1
+        vos_on_low  mv 1e3
+        vos_off_low mv 1e3
         t_ok      us   1e6
     }
 }

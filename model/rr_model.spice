@@ -14,7 +14,8 @@ nmodel inp inn vst gnd vout en run mon act pg por_n ens clk ok pgr  rr_analog
 + td_on={td_on} td_off={td_off} vt_d={vt_d} k_d={k_d}
 + iq_act={iq_act} iq_pd={iq_pd} ron_lsw={ron_lsw} t_ok={t_ok}
 + pg_rise={pg_rise} pg_fall={pg_fall} por_rise={por_rise} por_fall={por_fall}
-+ en_rise={en_rise} en_fall={en_fall} v_en_ref={v_en_ref} ipu={ipu}
++ en_rise={en_rise} en_fall={en_fall} ipu={ipu}
++ v_ref={v_ref} v_low={v_low} ron_p_low={ron_p_low} vos_on_low={vos_on_low} vos_off_low={vos_off_low}
 
 *--- logic -------------------------------------------------------------------------
 * The model's logic outputs swing 0 to 1 V; the logic drives 0 or 1.8 V.

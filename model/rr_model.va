@@ -24,6 +24,11 @@ module rr_model(inp, inn, vst, gnd, vout, en, run, mon, act, pg, por_n, ens, clk
     parameter real vt_n    = 0.35;                  // lower NMOS threshold (lvt)
     parameter real vos_on  = 0     from [-0.2:0.2]; // comparator thresholds, in - vst
     parameter real vos_off = 0     from [-0.2:0.2];
+    parameter real v_ref   = 1.8   from (0:inf);    // storage of the benches
+    parameter real v_low   = 1.4   from (0:inf);    // second storage of switch and comparator
+    parameter real ron_p_low   = 30   from (0:inf);
+    parameter real vos_on_low  = 0    from [-0.2:0.2];
+    parameter real vos_off_low = 0    from [-0.2:0.2];
     parameter real td_on   = 100n  from (0:inf);    // comparator delays
     parameter real td_off  = 300n  from (0:inf);
     parameter real vw      = 3m    from (0:inf);    // comparator transition width
@@ -39,9 +44,8 @@ module rr_model(inp, inn, vst, gnd, vout, en, run, mon, act, pg, por_n, ens, clk
     parameter real pg_fall  = 1.15;
     parameter real por_rise = 1.0;
     parameter real por_fall = 0.75;
-    parameter real en_rise  = 0.56;                 // at storage v_en_ref
+    parameter real en_rise  = 0.56;                 // at storage v_ref
     parameter real en_fall  = 0.31;
-    parameter real v_en_ref = 1.8   from (0:inf);
     parameter real ipu      = 100n  from [0:inf);   // en pull-up
     parameter real c_en     = 0.2p  from [0:inf);
     parameter real clk_rise = 0.58;                 // of storage
@@ -54,7 +58,7 @@ module rr_model(inp, inn, vst, gnd, vout, en, run, mon, act, pg, por_n, ens, clk
     // logic inputs from the digital bridges, 0 or 1.8 V
     parameter real v_logic  = 0.9;
 
-    real v_p, v_n, on_p, on_n, g_low_p, g_low_n;
+    real v_p, v_n, on_p, on_n, g_low_p, g_low_n, g_p, vos, along;
     real run_on, mon_on, act_on, pg_on, vs;
     real target, tau, threshold, v_en_rise, v_en_fall;
 
@@ -93,11 +97,17 @@ module rr_model(inp, inn, vst, gnd, vout, en, run, mon, act, pg, por_n, ens, clk
         I(cmp_n, gnd) <+ ddt(V(cmp_n, gnd));
 
         //--- upper half ---------------------------------------------------------------
-        // With act low the gate sits at storage and the PMOS is a MOS diode.
-        on_p = act_on * step(V(cmp_p, gnd) - 0.5 * (vos_on + vos_off), vw);
-        on_n = act_on * step(V(cmp_n, gnd) - 0.5 * (vos_on + vos_off), vw);
-        I(inp, vst) <+ on_p * v_p / ron_p + (1 - on_p) * k_d * pow(soft(v_p - vt_d), 2);
-        I(inn, vst) <+ on_n * v_n / ron_p + (1 - on_n) * k_d * pow(soft(v_n - vt_d), 2);
+        // Switch conductance and comparator threshold follow storage in a
+        // line through their values at v_ref and v_low. With act low the
+        // gate sits at storage and the PMOS is a MOS diode.
+        along = (vs - v_ref) / (v_ref - v_low);
+        g_p   = max(1 / ron_p + (1 / ron_p - 1 / ron_p_low) * along, 0.05 / ron_p);
+        vos   = 0.5 * (vos_on + vos_off) + 0.5 * (vos_on + vos_off - vos_on_low - vos_off_low) * along;
+        vos   = min(max(vos, -0.05), 0.05);
+        on_p = act_on * step(V(cmp_p, gnd) - vos, vw);
+        on_n = act_on * step(V(cmp_n, gnd) - vos, vw);
+        I(inp, vst) <+ on_p * v_p * g_p + (1 - on_p) * k_d * pow(soft(v_p - vt_d), 2);
+        I(inn, vst) <+ on_n * v_n * g_p + (1 - on_n) * k_d * pow(soft(v_n - vt_d), 2);
 
         //--- lower half ---------------------------------------------------------------
         // Each NMOS is gated by the other input, in its linear region.
@@ -140,9 +150,9 @@ module rr_model(inp, inn, vst, gnd, vout, en, run, mon, act, pg, por_n, ens, clk
         I(pg_state, gnd) <+ ddt(V(pg_state, gnd));
         V(pgr, gnd) <+ mon_on * V(pg_state, gnd);
 
-        // en thresholds scale with storage, from their values at v_en_ref
-        v_en_rise = en_rise * vs / v_en_ref;
-        v_en_fall = en_fall * vs / v_en_ref;
+        // en thresholds scale with storage, from their values at v_ref
+        v_en_rise = en_rise * vs / v_ref;
+        v_en_fall = en_fall * vs / v_ref;
         threshold = v_en_rise + (v_en_fall - v_en_rise) * V(en_state, gnd);
         I(en_state, gnd) <+ (V(en_state, gnd) - step(V(en, gnd) - threshold, 5m)) / t_state;
         I(en_state, gnd) <+ ddt(V(en_state, gnd));

@@ -54,6 +54,47 @@ gnuplot [join [list \
     "set key bottom right" \
     "plot [join $plot {, }]"] \n]
 
+#--- power-good thresholds over mismatch -------------------------------------
+# Rising threshold and hysteresis of every sample, from the same signoff run.
+set rows [dict create]
+set in [open $values r]
+gets $in header
+while {[gets $in line] >= 0} {
+    lassign [split $line ,] row where value
+    if {$row in {pg_rise pg_hyst} && [regexp {^(\S+) sample (\d+)$} $where -> corner sample]} {
+        dict set rows $corner $sample $row $value
+    }
+}
+close $in
+if {![dict size $rows]} {
+    error "$values holds no pg_rise or pg_hyst sample"
+}
+set plot {}
+dict for {corner samples} $rows {
+    set data [file join $build pgth_$corner.dat]
+    set out [open $data w]
+    dict for {sample figures} $samples {
+        if {![dict exists $figures pg_rise] || ![dict exists $figures pg_hyst]} {
+            error "sample $sample at $corner lacks a threshold"
+        }
+        set rise [dict get $figures pg_rise]
+        puts $out "$sample $rise [expr {$rise - [dict get $figures pg_hyst] / 1000.0}]"
+    }
+    close $out
+    lappend plot "'$data' using 1:2 with points pointtype 7 title '$corner rising'"
+    lappend plot "'$data' using 1:3 with points pointtype 6 title '$corner falling'"
+}
+gnuplot [join [list \
+    "set terminal pngcairo size 520,360 font ',10' noenhanced" \
+    "set output '[file join $plots pgth.png]'" \
+    "set title 'Schematic: power-good thresholds, 16 mismatch samples, signoff run'" \
+    "set xlabel 'mismatch sample'" \
+    "set ylabel 'storage (V)'" \
+    "set yrange \[0.9:1.7\]" \
+    "set grid" \
+    "set key outside right" \
+    "plot [join $plot {, }]"] \n]
+
 #--- waveforms of one bench run ----------------------------------------------
 # signoff writes the run's deck; a copy of it also writes the nodes to plot.
 proc waveform {root build bench nodes {run_on 0}} {

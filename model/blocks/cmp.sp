@@ -4,6 +4,7 @@
 *=============================================================================
 
 .param vdd    = 1.8
+.param vstore = {vdd}
 .param vsweep = 30m
 .param tsweep = 120u
 .param vstep  = 50m
@@ -21,17 +22,17 @@
 .param tstop  = {t9 + 1u}
 
 *--- storage -------------------------------------------------------------------
-vsup   sup    0     pwl(0 0 1u {vdd})
+vsup   sup    0     pwl(0 0 1u {vstore})
 rsup   sup    vst   1
 cst    vst    0     10n
 
 *--- run with storage, act at a fixed time ----------------------------------------
 * act rises 12 us after run, well after the bias's ok (about 4 us at tt), and
 * does not wait for ok, so that these figures stand apart from ok's timing.
-vrun   runs   0     pwl(0 0 1u {vdd})
+vrun   runs   0     pwl(0 0 1u {vstore})
 rrun   runs   runi  1k
 xbrun  runi   0  0  vst  vst  run  sky130_fd_sc_hd__buf_1
-vact   acts   0     pwl(0 0 13u 0 13.02u {vdd})
+vact   acts   0     pwl(0 0 13u 0 13.02u {vstore})
 xbact  acts   0  0  vst  vst  act  sky130_fd_sc_hd__buf_1
 
 *--- bias and core ---------------------------------------------------------------
@@ -51,12 +52,12 @@ xdm    ibm    ibm   0  0  sky130_fd_pr__nfet_01v8  w=1.062  l=8  ad=0.308  as=0.
 * 2 ohm keeps in - vst on the programmed course whether the switch is on or
 * off, while the switch carries the source's current in either direction.
 * Side N stays low through its lower NMOS, whose gate is inp.
-vsrc   src    0     pwl(0 0 1u {vdd - vsweep} {t1} {vdd - vsweep} {t2} {vdd + vsweep}
-+                       {t3} {vdd + vsweep} {t4} {vdd - vsweep} {t4 + 1u} {vdd - vstep}
-+                       {t5} {vdd - vstep} {t5 + 20n} {vdd + vstep}
-+                       {t6} {vdd + vstep} {t6 + 20n} {vdd - vstep}
-+                       {t7} {vdd - vstep} {t7 + 20n} {vdd + vsweep}
-+                       {t8} {vdd + vsweep} {t9} {vdd - vsweep})
+vsrc   src    0     pwl(0 0 1u {vstore - vsweep} {t1} {vstore - vsweep} {t2} {vstore + vsweep}
++                       {t3} {vstore + vsweep} {t4} {vstore - vsweep} {t4 + 1u} {vstore - vstep}
++                       {t5} {vstore - vstep} {t5 + 20n} {vstore + vstep}
++                       {t6} {vstore + vstep} {t6 + 20n} {vstore - vstep}
++                       {t7} {vstore - vstep} {t7 + 20n} {vstore + vsweep}
++                       {t8} {vstore + vsweep} {t9} {vstore - vsweep})
 rsrc   src    inp   2
 
 .option method=gear

@@ -4,23 +4,24 @@
 *=============================================================================
 
 .param vdd   = 1.8
+.param vstore = {vdd}
 .param iload = 2m
 .param ton   = 20u
 .param tread = {ton + 3u}
 .param tstop = {ton + 4u}
 
 *--- storage -------------------------------------------------------------------
-vsup   sup    0     pwl(0 0 1u {vdd})
+vsup   sup    0     pwl(0 0 1u {vstore})
 rsup   sup    vst   1
 cst    vst    0     10n
 
 *--- run with storage, act at a fixed time ----------------------------------------
 * act rises 12 us after run, well after the bias's ok (about 4 us at tt), and
 * does not wait for ok, so that these figures stand apart from ok's timing.
-vrun   runs   0     pwl(0 0 1u {vdd})
+vrun   runs   0     pwl(0 0 1u {vstore})
 rrun   runs   runi  1k
 xbrun  runi   0  0  vst  vst  run  sky130_fd_sc_hd__buf_1
-vact   acts   0     pwl(0 0 13u 0 13.02u {vdd})
+vact   acts   0     pwl(0 0 13u 0 13.02u {vstore})
 xbact  acts   0  0  vst  vst  act  sky130_fd_sc_hd__buf_1
 
 *--- bias and core ---------------------------------------------------------------
