@@ -103,9 +103,9 @@ if {[catch {model::run $folder mcu $names {vpk 2.0} $params $header $netlist} va
         "set yrange \[-0.1:2.3\]" \
         "set grid" \
         "set key bottom right" \
-        "plot '[file join $folder mcu.dat]' every 20 using (\$1*1e3):2 with lines title 'storage'," \
-        "     '' every 20 using (\$1*1e3):4 with lines title 'pg'," \
-        "     '' every 20 using (\$1*1e3):6 with lines title 'en'"] \n]
+        [join [list "plot '[file join $folder mcu.dat]' every 20 using (\$1*1e3):2 with lines title 'storage'" \
+            "'' every 20 using (\$1*1e3):4 with lines title 'pg'" \
+            "'' every 20 using (\$1*1e3):6 with lines title 'en'"] ", "]] \n]
 }
 close $out
 
