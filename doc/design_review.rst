@@ -168,8 +168,10 @@ X2     A worst phase found at one corner misses          serious   Sawtooth remo
 X3     Source lost while active: ``act`` stays set       serious   ``act`` cleared when the bias is no longer ok;    ``dropout`` at three corners: rows
        below the blocks' 1.0 V floor, and a comparator             recovery on the source's return                   dropout_crowbar, dropout_pg
        left on shorts storage when the source returns
-X4     A model of switches alone stays at the active     serious   The model's scope (next work)                     Pending (model_pce)
-       level in power-down and sags at 1 kHz
+X4     A model of switches alone stays at the active     serious   The model has ``en``, ``run``, ``act``, ``pg``    ``model``: rows model_pce, model_wake_vst,
+       level in power-down and sags at 1 kHz                       and the logic in Icarus, MOS diodes while         model_wake_vpd; ``make records``
+                                                                   ``act`` is low, the ``ok`` lag, hysteretic        (``doc/runs/model_freq.txt``, which
+                                                                   thresholds and the load switch                    shows ``pg`` dropping at 1 and 3 kHz)
 X5     Reverse charge above 25% at the slowest           medium    Bounded as L2                                     As L2
        turn-off (475 ns at 1.9 V peak)
 =====  ================================================  ========  ================================================  ==========================================

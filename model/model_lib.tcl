@@ -7,31 +7,31 @@ namespace eval model {
 
     # parameter, unit printed, scale from SI
     variable printed {
-        ron_p     ohm  1
-        ron_n     ohm  1
-        vg_ref    v    1
-        vos_on    mv   1e3
-        vos_off   mv   1e3
-        td_on     ns   1e9
-        td_off    ns   1e9
-        vt_d      v    1
-        k_d       ma_v2 1e3
-        iq_act    ua   1e6
-        iq_pd     na   1e9
-        ron_lsw   ohm  1
-        pg_rise   v    1
-        pg_fall   v    1
-        por_rise  v    1
-        por_fall  v    1
-        en_rise   v    1
-        en_fall   v    1
-        ipu       na   1e9
-        v_ref     v    1
-        v_low     v    1
-        ron_p_low ohm  1
-        vos_on_low  mv 1e3
-        vos_off_low mv 1e3
-        t_ok      us   1e6
+        ron_p        ohm    1
+        ron_p_low    ohm    1
+        ron_n        ohm    1
+        vg_ref       v      1
+        vos_on       mv     1e3
+        vos_off      mv     1e3
+        vos_on_low   mv     1e3
+        vos_off_low  mv     1e3
+        td_on        ns     1e9
+        td_off       ns     1e9
+        vt_d         v      1
+        k_d          ma_v2  1e3
+        iq_act       ua     1e6
+        iq_pd        na     1e9
+        ron_lsw      ohm    1
+        pg_rise      v      1
+        pg_fall      v      1
+        por_rise     v      1
+        por_fall     v      1
+        en_rise      v      1
+        en_fall      v      1
+        ipu          na     1e9
+        t_ok         us     1e6
+        v_ref        v      1
+        v_low        v      1
     }
 }
 

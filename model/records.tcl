@@ -34,7 +34,8 @@ proc record_header {file title} {
     set out [open $file w]
     puts $out "# $title"
     puts $out "# Written by make records (model/records.tcl): Verilog-A model with the logic in Icarus,"
-    puts $out "# parameters from the block benches of [file tail $run] ([file join $run params.spice])."
+    set relative [string range [file join $run params.spice] [string length $root/] end]
+    puts $out "# parameters from the block benches of [file tail $run] ($relative)."
     puts $out "# Tree: [exec git -C $root describe --always --dirty]"
     return $out
 }
@@ -129,6 +130,7 @@ if {[catch {model::run $folder sequence t_pg_us {} $params $header $netlist} val
         "set xlabel 'time (us)'" \
         "set ylabel 'storage and vout (V); logic stacked'" \
         "set ytics ('0' 0, '1' 1, '2' 2)" \
+        "set yrange \[-0.1:8.6\]" \
         "set grid" \
         "set key outside right" \
         "plot '[file join $folder sequence.dat]' every 5 using (\$1*1e6):2 with lines title 'storage', '' every 5 using (\$1*1e6):16 with lines title 'vout', [join $traces {, }]"] \n]

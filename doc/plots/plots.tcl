@@ -70,7 +70,9 @@ if {![dict size $rows]} {
     error "$values holds no pg_rise or pg_hyst sample"
 }
 set plot {}
+set color 0
 dict for {corner samples} $rows {
+    incr color
     set data [file join $build pgth_$corner.dat]
     set out [open $data w]
     dict for {sample figures} $samples {
@@ -81,13 +83,13 @@ dict for {corner samples} $rows {
         puts $out "$sample $rise [expr {$rise - [dict get $figures pg_hyst] / 1000.0}]"
     }
     close $out
-    lappend plot "'$data' using 1:2 with points pointtype 7 title '$corner rising'"
-    lappend plot "'$data' using 1:3 with points pointtype 6 title '$corner falling'"
+    lappend plot "'$data' using 1:2 with points pointtype 7 linecolor $color title '$corner rising'"
+    lappend plot "'$data' using 1:3 with points pointtype 6 linecolor $color title '$corner falling'"
 }
 gnuplot [join [list \
-    "set terminal pngcairo size 520,360 font ',10' noenhanced" \
+    "set terminal pngcairo size 640,380 font ',10' noenhanced" \
     "set output '[file join $plots pgth.png]'" \
-    "set title 'Schematic: power-good thresholds, 16 mismatch samples, signoff run'" \
+    "set title 'Schematic: power-good thresholds over mismatch, signoff run'" \
     "set xlabel 'mismatch sample'" \
     "set ylabel 'storage (V)'" \
     "set yrange \[0.9:1.7\]" \
@@ -150,4 +152,4 @@ gnuplot [join [list \
     "set ylabel 'V'" \
     "set grid" \
     "set key bottom right" \
-    "plot '$data' using (\$1*1e6):2 with lines title 'storage', '' using (\$3*1e6):4 with lines title 'pg', '' using (\$5*1e6):6 with lines title 'vout (load switch)'"] \n]
+    "plot '$data' using (\$1*1e6):2 with lines title 'storage', '' using (\$3*1e6):4 with lines linewidth 3 title 'pg', '' using (\$5*1e6):6 with lines dashtype 2 title 'vout (load switch)'"] \n]

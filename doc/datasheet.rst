@@ -1,0 +1,380 @@
+=======================================================
+rattle-rect: active full-wave rectifier for SKY130
+=======================================================
+
+1  Description
+==============
+
+rattle-rect is a hard macro for a SKY130 energy-harvesting microcontroller. It rectifies a
+floating 100 kHz source into an off-chip storage capacitor, starts itself from empty storage,
+and connects the MCU's rail through a PMOS load switch once power-good is asserted. An enable
+input puts it into a power-down state in which power-good and the switch hold their state, and
+a wake-up returns it to active rectification in a defined sequence.
+
+The bridge has a cross-coupled NMOS lower half and two PMOS active diodes. Each active diode is
+driven by a continuous-time common-gate comparator whose input branch is fed from the source
+terminal that it watches, not from storage (section 9). While its side of the bridge is low, the
+comparator's input branch is off and draws nothing; only its reference branch draws from
+storage. With the comparators off, in cold start and in power-down, each
+PMOS gate is tied to storage, and the upper half is two MOS diodes with no path from storage back
+into a source at rest.
+
+Features:
+
+- PCE of 93% or more at every corner on the extracted core, quiescent current included
+- Cold start from empty storage to power-good within 300 us
+- Active quiescent current of about 1.9 uA and power-down current of about 140 nA at 1.8 V
+- Power-good monitor with a MOS threshold that tracks process, 0.95 to 1.65 V rising, with
+  80 to 250 mV of hysteresis
+- Power-down through a fail-safe enable input, with power-good and the load switch held
+- Wake-up to within 2% of the active storage level within 60 us
+- Core (bridge and comparators) drawn in Magic from the kit's device generators, 6317 um2
+- Verilog-A model for OpenVAF, with its parameters taken from the block benches of the corner
+  that it runs at, within 1.1 points of the transistors' PCE at tt
+
+2  Block diagram
+================
+
+The macro contains the drawn core, the always-on POR and enable input, the bias, monitor and
+clock input that run with the logic's ``mon`` and ``run``, the control logic in kit cells, and
+the load switch.
+
+::
+
+              +---------------- rr_core (drawn) -----------------+
+ inp ---+-----| rr_bridge  MN1 MN2 cross-coupled nfet_01v8_lvt   |----+---- vst (storage)
+ inn ---+-----|            MP1 MP2 pfet_01v8 active diodes       |    |
+        |     | rr_cmp x2  common-gate comparators, gate drive   |    |   rr_lsw ---- vout
+        |     +--------------------------------------------------+    |     ^ pg
+        |            ^ ibp ibn       ^ run act                        |     |
+        +-- rr_clkin -- clk ------> rr_ctrl (kit cells) -- pg rdy ----+-----+
+                                     ^ por_n  ^ ens  ^ ok  ^ pgr
+            rr_por (always on) ------+        |      |     |
+            rr_enin (always on) <-- en -------+      |     |
+            rr_bias (on with mon) -- ibm ------------+-- rr_pgmon (on with mon)
+
+3  Pins
+=======
+
+The macro ``rr_top`` has the pins below. Every signal pin is in the storage domain.
+
+========  =========  ==========================================================================
+Pin       Direction  Function
+========  =========  ==========================================================================
+inp, inn  input      Source terminals. The source floats and is connected through 200 ohm.
+vst       supply     Storage capacitor and supply of every block.
+gnd       supply     Ground and substrate.
+vout      output     MCU rail behind the PMOS load switch.
+en        input      Enable, pulled up from storage with a Schmitt input. Low is power-down.
+pg        output     Power-good. It is frozen from power-down until a wake-up completes.
+rdy       output     The wake-up has completed and ``pg`` follows the monitor.
+========  =========  ==========================================================================
+
+4  Operating conditions
+=======================
+
+The macro is specified and verified under the conditions below.
+
+=================================  ======================  =====================================
+Parameter                          Range                   Note
+=================================  ======================  =====================================
+Source amplitude                   1.9 to 2.1 V peak       Differential, floating, through 200 ohm
+Source frequency                   100 kHz                 The model holds from 10 kHz (section 8)
+Storage capacitor                  10 nF
+Storage voltage                    1.6 to 1.95 V           In operation
+Temperature                        0 to 70 C
+Load on vout                       20 kohm                 Behind the load switch
+Load on en                         1 pF, 10 nA             Fail-safe open-drain driver
+Load on pg, rdy                    1 pF each               MCU inputs on vout
+=================================  ======================  =====================================
+
+5  Electrical characteristics
+=============================
+
+The figures below are from the clean-clone CI run of commit 92b1600 (``.ci/run``, that is
+``signoff run`` on ``signoff/rattle.toml`` and ``signoff/rr_core.toml``). Every whole-macro
+bench runs the netlist extracted from the drawn core (capacitance only), with the other blocks as schematics carrying estimated wire
+loads and the logic as kit cells with their extracted capacitance; the block benches run
+schematics. The three corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, 0 C, slow passives) and
+ff_hot (ff, 1.95 V, 70 C, fast passives). Min and max are over the corners and the conditions
+named; typical is tt at 2.0 V peak where the source bears on the figure. Unless noted, the
+source is 1.9 to 2.1 V peak at 100 kHz through 200 ohm, with 10 nF of storage and 20 kohm on
+``vout``.
+
+======================================  ==============================  ======  ======  ======  ====  ===========================
+Parameter                               Conditions                      Min     Typ     Max     Unit  Source
+======================================  ==============================  ======  ======  ======  ====  ===========================
+PCE                                     quiescent included              93.2    94.3    94.4    %     extracted core, pce
+Power-good from empty storage           ``en`` to its pull-up           41.2    61.3    81.3    us    extracted core, coldstart
+Storage error 60 us after ``en`` rises  settled power-down, worst       0.04    0.08    0.25    %     extracted core, wake
+                                        release phase
+Active quiescent current                1.8 V, no input, no load                1.89            uA    extracted core, iq
+Power-down current                      1.8 V, input at rest, no load           142             nA    extracted core, ipd
+Power-down current, ff_hot              same                                    271             nA    extracted core, ipd
+Power-good rising threshold             16 mismatch samples a corner    1.175   1.302   1.395   V     schematic, pgth
+Power-good hysteresis                   same                            139     157     171     mV    schematic, pgth
+POR rising threshold                    4 samples, 2.5 us and 1 ms      0.974   1.046   1.168   V     schematic, por
+                                        ramps
+POR falling threshold                   same                            0.694   0.798   0.846   V     schematic, por
+Storage at POR release, cold start                                      0.987   1.064   1.101   V     extracted core, coldstart
+Settled power-down storage              20 kohm load                    1.14    1.28    1.45    V     extracted core, wake
+``en`` pull-up current                  ``en`` held low                 88.8    125     180     nA    schematic, enin
+``en`` falling threshold                slow edge                       0.304   0.308   0.315   V     schematic, enin
+``en`` release to ``ens``               1 pF and 10 nA on the pin       4.65    7.58    11.8    us    extracted core, wake
+Bias start after ``run``                1 us and 100 us storage ramps   0       0.23    0.70    us    schematic, biasstart
+Comparator turn-on                      after forward current starts    48.6    51.0    54.4    ns    extracted core, core
+Comparator turn-off                     after the current reverses      428     464     496     ns    extracted core, core
+Reverse charge against forward charge   4 mismatch samples              19.5            30.8    %     extracted core, loop
+Load-switch on-resistance               storage at the corner's supply  26.3    30.2    39.2    ohm   schematic, lsw
+``clk`` edge, 20 to 80%                 three flip-flops                65      65      82      ps    schematic, clkin
+======================================  ==============================  ======  ======  ======  ====  ===========================
+
+The reverse charge misses the 25% that the design's budget allows (section 13); PCE holds at
+93% or more with it. The typical pg thresholds and ``en`` figures are the model bench's tt
+values from the same run (nominal device, no mismatch).
+
+6  Control sequence
+===================
+
+The logic ``rr_ctrl`` sequences the blocks from five inputs (``por_n``, ``en`` through its
+Schmitt input, ``clk`` from the source, the bias's ``ok`` and the monitor's ``pgr``). Its states
+are given below.
+
+===========  ================================================================================
+Signal       Behaviour
+===========  ================================================================================
+run          ``en`` and ``por_n``. Turns on the comparators' bias path and the clock input.
+act          ``run`` and ``ok``. Releases the comparators; cleared at once by ``run`` or ``ok``
+             falling, which returns both PMOS gates to storage.
+rdy          Set at the fourth ``clk`` rising edge after ``act``; cleared with ``act``.
+pg           Kit latch: reset by ``por_n`` low, transparent while ``rdy`` is high, held
+             otherwise.
+mon          ``run`` or ``rdy`` through two kit delay cells. Turns on the bias and the monitor
+             and outlasts ``rdy``, so that the latch closes before ``pgr`` can fall.
+===========  ================================================================================
+
+In a cold start storage first charges through the MOS diodes of the upper half. The POR
+releases ``por_n``, the enable input releases ``ens`` once its pull-up has charged the pin,
+the bias raises ``ok``, and ``act`` follows. The comparators then run the active diodes, and
+four source cycles later ``rdy`` opens the power-good latch, which closes the load switch when
+storage is above the monitor's rising threshold. Power-down (``en`` low) clears ``run`` and
+``act`` at once; ``rdy`` falls, the latch holds ``pg`` and the switch, and ``mon`` then turns the
+bias and monitor off. Storage settles at the level that the MOS diodes keep against the load. A
+wake-up repeats the start from ``en``'s release.
+
+The timing diagram below is a record of the Verilog-A model at its tt parameters (``make
+records``, ``model/sequence.sp``): cold start from empty storage, power-down at 200 us and
+wake-up at 300 us, at 2.0 V peak and 100 kHz with the 20 kohm load.
+
+.. image:: plots/sequence.png
+
+7  Integration rules
+====================
+
+- ``en`` must be driven by a fail-safe open-drain pad that has no junction to the MCU's own
+  rail, so that an unpowered MCU leaves ``en`` to the pull-up. Its net may load the pin with at
+  most 1 pF and 10 nA of leakage. A pad with a clamp to an unpowered rail holds ``en`` below
+  the Schmitt threshold, and the macro then never leaves power-down (not modelled in any
+  bench).
+- ``pg`` and ``rdy`` may each drive 1 pF, an MCU input on ``vout``.
+- With no input, a wake-up does not complete. ``rdy`` stays low and ``pg`` stays frozen until
+  the input returns or storage falls below the POR's falling threshold, which clears ``pg``.
+- A source that stops while the macro is active lets storage fall through the load. Below
+  the bias's working floor (0.69 to 0.86 V) ``ok`` and ``act`` fall and the gates return to
+  storage; the macro restarts when the source returns.
+- Storage outside 1.6 to 1.95 V and loads other than 20 kohm are not verified. With storage
+  at 1.0 V the load switch measures 105 to 498 ohm (``make crossings``).
+- The macro is verified at 100 kHz. Below about 10 kHz with 10 nF the comparators keep their
+  switches closed against reverse current of up to 0.6 mA, storage follows the source down
+  each half-cycle, and power-good drops every cycle (section 8). A larger storage capacitor
+  lowers that frequency in proportion; no such case was run.
+
+8  Typical curves
+=================
+
+The curves below were written by ``make plots`` from the same CI run's figures and from bench
+runs at tt and 2.0 V peak on the extracted core, and by ``make records`` from the Verilog-A
+model at its tt parameters. Each plot's title says which.
+
+PCE against source amplitude at every corner (transistors, extracted core, pce rows of the CI
+run):
+
+.. image:: plots/pce.png
+
+PCE and mean storage against source frequency (Verilog-A model, ``doc/runs/model_freq.txt``).
+At 1 and 3 kHz the switches stay closed against reverse current, storage follows the source
+down each half-cycle and power-good drops every cycle (section 7); from 10 kHz power-good holds:
+
+.. image:: plots/model_freq.png
+
+Cold start from empty storage, on to the load switch closing and the rail settling
+(transistors, extracted core, coldstart bench at tt):
+
+.. image:: plots/coldstart.png
+
+Wake-up from settled power-down (transistors, extracted core, wake bench at tt):
+
+.. image:: plots/wake.png
+
+Power-good thresholds of every mismatch sample at the three corners (schematic, pgth rows of
+the CI run):
+
+.. image:: plots/pgth.png
+
+An MCU waking every 2 ms for a 10 us burst of 4 kohm, asleep on 200 kohm with the macro in
+power-down between bursts (Verilog-A model, ``doc/runs/model_mcu.txt``). Over 20 bursts the
+source delivered 734 nJ and the load took 583 nJ (79%), storage stayed between 1.38 and 1.91 V,
+and ``pg`` stayed high:
+
+.. image:: plots/model_mcu.png
+
+9  The active-diode comparator
+==============================
+
+Each PMOS switch is driven by a common-gate comparator that compares its source terminal
+(``in``, that is ``inp`` or ``inn``) with storage. Four reference units carry the bias from
+storage and set the gate of ten input units, whose sources sit on ``in`` itself. Their current
+is drawn from the source terminal, not from storage, and flows only while ``in`` is within a
+threshold of storage. While that side of the bridge is low the input branch is off and draws
+nothing at all, so the comparator of the idle side costs only its reference branch. Ten input
+units against eight sink units put the static threshold about 13 mV below zero (tt), so that
+the switch opens only on reversed current over mismatch.
+
+::
+
+                vst                        in (inp or inn)
+                 |                          |
+          +------+------+            +------+------+
+          | 4 reference |            | 10 input    |   pfet_01v8 4.5/0.25, sources on in
+          | units, diode|---- ref ---| units       |   (current from the source terminal)
+          +------+------+            +------+------+
+                 | ref                      | out
+          +------+------+            +------+------+        +------------+     +-------+
+          | 4 sinks     |            | 8 sinks     |--out-->| 2 inverters|---->| NAND  |--> g
+          | nfet 1.06/8 |            | nfet 1.06/8 |        +------------+     | act   |    (PMOS gate)
+          +------+------+            +------+------+                           +-------+
+                 |                          |
+                gnd                        gnd
+
+Until ``act`` rises, the NAND holds ``g`` at storage (the switch is a MOS diode), ``ref`` is tied
+to storage and ``out`` is held low, so that no switch can turn on against the lower half while
+the mirrors settle.
+
+10  Layout
+==========
+
+The core (``rr_core``: the bridge, both comparators and their buffers) is drawn in Magic from
+the kit's device generators by ``layout/rr_core.tcl`` and measures 82.3 x 76.7 um (6317 um2).
+The comparator is drawn once (``layout/cmp.tcl``) and placed twice, mirrored, at the top left
+and right; within it the reference and input units share one common centroid with dummies at
+its ends, and so do the NMOS sinks. The bridge (``layout/bridge.tcl``) lies below, with
+multi-finger devices, metal3 straps for the 10.5 mA peak current and guard rings between it and
+the comparators. The layout passes the kit's KLayout DRC deck and Magic's full rules, matches its
+schematic in netgen (94 devices, 8 ports) and carries 709 fF of extracted wiring capacitance.
+The plot below is written by ``make plots`` (``doc/plots/layout.py``) from the built GDS.
+
+.. image:: plots/rr_core_layout.png
+
+11  Verilog-A model
+===================
+
+``model/rr_model.va`` describes the analog blocks for OpenVAF as continuous-time equations, and
+``model/rr_model.spice`` joins it to the logic, which runs in Icarus through ngspice's
+``d_cosim`` with one input and one output vector. ``make`` compiles both into ``build/model``.
+
+Each PMOS active diode is a conductance that follows a ``tanh`` of its comparator's input,
+lagged by a first-order ``ddt`` lag (faster when the input rises, so that a step crosses the
+threshold ``td_on`` or ``td_off`` after the input does) and shifted by the measured threshold.
+Switch conductance and threshold follow storage along a line through their values at the
+benches' storage and at 1.4 V. While ``act`` is low the PMOS is a MOS diode, ``k_d (v -
+vt_d)^2``. The lower half is two gate-driven conductances, each gated by the other input. The
+model also has the quiescent currents of the active and power-down states, ``ok`` rising
+``t_ok`` after ``mon`` and falling at once, hysteretic POR, monitor, enable and clock
+thresholds (each a bistable ``ddt`` state), the enable pull-up and the load switch.
+
+The ``model`` bench (``model/model_bench.tcl``) takes every parameter at its corner from block
+benches run through the corner's models and netlists (``model/extract.tcl``, tested in
+``tests/model.test``), then runs the model and the transistors with the extracted core on the
+same PCE and wake-up stimuli. The parameters below are from the model bench of the same CI run, at tt.
+
+===========================  ============  ======================================================
+Parameter                    tt            Block bench
+===========================  ============  ======================================================
+ron_p, ron_p_low             21.3, 31.3    switch: P switch at 2 mA, storage 1.8 and 1.4 V (ohm)
+ron_n                        11.9          switch: lower NMOS at 2 mA, gate at 1.84 V (ohm)
+vos_on, vos_off              -13.3         cmp: thresholds of ``in - vst``, 0.5 mV/us sweep (mV)
+vos_on_low, vos_off_low      -9.7, -9.9    cmp at 1.4 V storage (mV)
+td_on, td_off                42.8, 143     cmp: delays after a 50 mV step (ns)
+vt_d, k_d                    0.537, 40.6   diode: MOS-diode fit at 0.6 and 0.8 V (V, mA/V2)
+iq_act, iq_pd                1.89, 0.142   iq and ipd (uA)
+ron_lsw                      30.2          lsw (ohm)
+pg_rise, pg_fall             1.30, 1.15    pgth (V)
+por_rise, por_fall           1.05, 0.80    por, 1 ms ramp (V)
+en_rise, en_fall             0.56, 0.31    enin (V)
+ipu                          125           enin (nA)
+t_ok                         4.33          biasstart, 1 us ramp, ``run`` 20 us later (us)
+===========================  ============  ======================================================
+
+The model's agreement with the transistors is given below, from the same run.
+
+======================================  ===========  ===========  ===========  ==========
+Figure                                  Transistors  Model        Difference   Limit
+======================================  ===========  ===========  ===========  ==========
+PCE, 100 kHz, 2.0 V peak                94.31%       95.42%       1.10 points  3 points
+Storage 60 us after ``en`` rises        1.8052 V     1.8097 V     4.4 mV       18 mV
+Settled power-down storage              1.2809 V     1.2864 V     5.5 mV       30 mV
+======================================  ===========  ===========  ===========  ==========
+
+
+Records too long for CI run the model at its tt parameters (``make records``, kept in
+``doc/runs``). Their plots are in section 8.
+
+12  Control logic
+=================
+
+``rtl/rr_ctrl.sv`` is synthesised to kit cells by ``rtl/synth.tcl`` for the transistor
+benches (``rtl/ctrl_spice.tcl`` writes its SPICE netlist). Its self-checking bench
+(``rtl/logic_bench.tcl``) runs the RTL and the gate netlist through a sequence and reset test in
+Icarus, then runs the RTL inside the Verilog-A model (``rtl/logic_bench.sp``) through cold
+start, power-down with ``pg`` held, wake-up, a 1 us ``en`` pulse, loss of the input in
+power-down until the POR falls, and a POR while active, with 62 timed checks of the events of
+section 6. The kit's functional models give the two delay cells no delay, so this bench can
+check only that ``mon`` never falls before ``rdy``; the transistor benches (wake, enpulse) carry
+the cells' real delay.
+
+The stock OpenROAD flow (``flow/run.tcl``, ``flow/config.mk``, ``flow/rr_ctrl.sdc``) places and
+routes ``rr_ctrl`` on sky130hd in a 50 x 50 um die, repairing at the slow
+(``ss_n40C_1v60``) and fast (``ff_100C_1v95``) Liberty corners, the kit's nearest to the
+specification's 0 and 70 C, with a 5% derate. The clock is constrained at a 5 us period, twice
+the 100 kHz source, which covers a source above its range and a ``clk`` phase shortened by the
+clock input's hysteresis. Its 0.1 ns input transition covers ``rr_clkin``'s slowest edge, 82 ps
+(20 to 80%) at ss_cold with three flip-flops as load (row clk_edge). The inputs from the
+analog blocks are asynchronous to ``clk`` and are bounded to 10 ns instead. The routed result has no routing, antenna, slew, capacitance or
+fanout violation, a worst setup slack of 5.635 ns and a worst hold slack of 0.210 ns over both
+corners (flow bench of the CI run). The flow adds output buffers for the 1 pF loads, so its
+netlist differs from the one that the transistor benches simulate.
+
+13  Verification status
+=======================
+
+The specification's rows and the project's own rows are judged by ``signoff run`` in CI. In the
+run of section 5 every row was met except the two below, which stand in ``signoff/pending``
+after three recorded attempts (``doc/failures.rst``). Neither run is a sign-off: both end in
+SIGNOFF OPEN, which means that everything that failed is on the pending list.
+
+==========================  ==========  ============================  ===========================
+Row                         Limit       Measured                      Status
+==========================  ==========  ============================  ===========================
+rev_charge (loop)           25%         19.5 to 30.8%                 missed, three attempts
+core_qrev (core alone)      25%         23.7 to 28.1%                 missed, three attempts
+==========================  ==========  ============================  ===========================
+
+The four planted faults were caught in the same run: the load switch's gate taken from ``pg``
+(row lsw_ron), the comparator N placed without its mirror (LVS of the core), the bias's ``ok``
+timing copy drawn at a tenth of its width (row model_t_ok, a figure of the model) and a
+free-running wake-up counter in ``rtl/rr_ctrl.sv`` (row logic_bench). The other open items of
+``signoff/pending`` are the behaviour below 10 kHz (section 7), the ``en`` pad clamp that no
+bench models, the load switch's resistance at 1.0 V storage, and the dropout bench, which
+restores the source at 0.9 V of storage, above the level at which ``ok`` falls.
+
+The CI run took 30 min 43 s on 8 cores and 179 CPU minutes.
