@@ -36,7 +36,12 @@ proc record_header {file title} {
     puts $out "# Written by make records (model/records.tcl): Verilog-A model with the logic in Icarus,"
     set relative [string range [file join $run params.spice] [string length $root/] end]
     puts $out "# parameters from the block benches of [file tail $run] ($relative)."
-    puts $out "# Tree: [exec git -C $root describe --always --dirty]"
+    # The records themselves are under doc/, so only changes elsewhere count.
+    set tree [exec git -C $root describe --always]
+    if {[catch {exec git -C $root diff --quiet HEAD -- . :(exclude)doc}]} {
+        append tree " with uncommitted changes"
+    }
+    puts $out "# Tree: $tree"
     return $out
 }
 
