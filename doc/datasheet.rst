@@ -348,11 +348,14 @@ routes ``rr_ctrl`` on sky130hd in a 50 x 50 um die, repairing at the slow
 specification's 0 and 70 C, with a 5% derate. The clock is constrained at a 5 us period, twice
 the 100 kHz source, which covers a source above its range and a ``clk`` phase shortened by the
 clock input's hysteresis. Its 0.1 ns input transition covers ``rr_clkin``'s slowest edge, 82 ps
-(20 to 80%) at ss_cold with three flip-flops as load (row clk_edge). The inputs from the
-analog blocks are asynchronous to ``clk`` and are bounded to 10 ns instead. The routed result has no routing, antenna, slew, capacitance or
-fanout violation, a worst setup slack of 5.635 ns and a worst hold slack of 0.210 ns over both
-corners (flow bench of the CI run). The flow adds output buffers for the 1 pF loads, so its
-netlist differs from the one that the transistor benches simulate.
+(20 to 80%) at ss_cold with three flip-flops as load (row clk_edge). With storage at 1.0 V,
+below the slow Liberty's 1.60 V, that edge is 0.94 ns at ss_cold (``make crossings``, on the
+schematic): no Liberty of the kit reaches that supply, so the flow does not judge it. The
+inputs from the analog blocks are asynchronous to ``clk`` and are bounded to 10 ns instead.
+The routed result has no routing, antenna, slew, capacitance or fanout violation, a worst
+setup slack of 5.635 ns and a worst hold slack of 0.210 ns over both corners (flow bench of
+the CI run). The flow adds output buffers for the 1 pF loads, so its netlist differs from the
+one that the transistor benches simulate.
 
 13  Verification status
 =======================
