@@ -31,6 +31,7 @@ vd     d      0    0
 .tran 10n 60u 0 20n
 
 .control
+set num_threads=1
 save v(inp) v(clk) v(vst) i(vsup)
 run
 let t      = time

@@ -17,6 +17,7 @@ vcmd   cmd   0     1.8
 .tran 10n {tstop} 0 5n uic
 
 .control
+set num_threads=1
 save v(vst) v(pg) v(rdy) v(xdut.por_n) v(xdut.act) v(xdut.ok)
 * A run whose pg has risen has nothing more to show, so it stops there.
 stop when v(pg) > 1.0

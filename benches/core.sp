@@ -52,6 +52,7 @@ iqbn   vq    ribn  100n
 .tran 2n {tstop} 0 5n
 
 .control
+set num_threads=1
 save v(srca) v(srcb) v(inp) v(inn) v(vst) v(xdut.gp) v(xdut.gn) i(vs) i(vqm)
 run
 

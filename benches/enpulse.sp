@@ -28,6 +28,7 @@ vcmd   cmd   0     pwl(0 1.8  {tfirst} 1.8  {tfirst + 20n} 0  {tfirst + 1u} 0  {
 .tran 10n {tstop} 0 5n uic
 
 .control
+set num_threads=1
 save v(vst) v(pg) v(rdy) v(inp) v(inn) v(xdut.act) v(xdut.xcore.gp) v(xdut.xcore.gn) i(vist)
 run
 

@@ -11,6 +11,7 @@
 vdrv   drv   0     1.8
 
 .control
+set num_threads=1
 let ipd_na = -isup * 1e9
 print ipd_na
 .endc

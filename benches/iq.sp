@@ -11,6 +11,7 @@
 vdrv   drv   0     0
 
 .control
+set num_threads=1
 let iq_ua = -isup * 1e6
 print iq_ua
 .endc

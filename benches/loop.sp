@@ -23,6 +23,7 @@ vcmd   cmd   0     1.8
 .tran 10n {tstop} 0 5n uic
 
 .control
+set num_threads=1
 save v(vst) v(inp) v(inn) v(xdut.xcore.gp) v(xdut.xcore.gn) v(xdut.act) i(vs)
 run
 let t      = time

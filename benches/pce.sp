@@ -23,6 +23,7 @@ vcmd   cmd   0     1.8
 .tran 10n {tstop} 0 5n uic
 
 .control
+set num_threads=1
 save v(inp) v(inn) v(vst) v(vout) i(vs) v(xdut.act)
 run
 let pin  = (v(inp) - v(inn)) * (-i(vs))

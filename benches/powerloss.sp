@@ -39,6 +39,7 @@ xinrdy rdy   0     0  vout  vout  rdy_mcu  sky130_fd_sc_hd__inv_1
 .tran 10n {tstop} 0 5n uic
 
 .control
+set num_threads=1
 save v(vst) v(pg) v(en) v(xdut.por_n)
 run
 let half  = 0.5 * v(vst)

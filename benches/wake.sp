@@ -41,6 +41,7 @@ xburst bl    bgate 0  0  sky130_fd_pr__nfet_01v8  w=10  l=0.15  ad=2.9  as=2.9  
 .tran 10n {tstop} 0 5n uic
 
 .control
+set num_threads=1
 * Release phases over a source period. A sweep sets its own list before this
 * block runs. Otherwise en is released at 0.125 of a period, the worst of the
 * eight phases of make wakesweep at all three corners; the spread there (0.18

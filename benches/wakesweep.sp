@@ -4,6 +4,7 @@
 *=============================================================================
 
 .control
+set num_threads=1
 set phases = ( 0 0.125 0.25 0.375 0.5 0.625 0.75 0.875 )
 .endc
 

@@ -225,7 +225,9 @@ proc extract::assemble {deck header netlist {overrides {}}} {
 }
 
 #--- running ngspice -----------------------------------------------------------
-proc extract::simulate {folder text {allowed ""}} {
+# A run starts in the background and is judged when it is finished, so that
+# the long transistor runs can go on beside the short ones. One thread each.
+proc extract::launch {folder text {allowed ""}} {
     variable spiceinit
     set folder [file normalize $folder]
     file mkdir $folder
@@ -240,8 +242,18 @@ proc extract::simulate {folder text {allowed ""}} {
     set ::env(OMP_NUM_THREADS) 1
     set here [pwd]
     cd $folder
-    set status [catch {exec ngspice -b deck.sp >& $log} message options]
+    set status [catch {open [list | ngspice -b deck.sp >& $log] w} channel]
     cd $here
+    if {$status} {
+        error "ngspice did not run in $folder: $channel"
+    }
+    return [dict create channel $channel folder $folder log $log allowed $allowed]
+}
+
+# Waits for the run, then fails it on a non-zero exit or an error line.
+proc extract::finish {run} {
+    dict with run {}
+    set status [catch {close $channel} message options]
 
     set in [open $log r]
     set output [read $in]
@@ -263,6 +275,21 @@ proc extract::simulate {folder text {allowed ""}} {
         error "ngspice reported in $folder: [string trim [lindex $bad 0]]"
     }
     return $output
+}
+
+# Ends a run that is no longer wanted (the bench failed elsewhere), by the
+# process id of the ngspice that launch started.
+proc extract::abandon {run} {
+    set channel [dict get $run channel]
+    if {$channel ni [chan names]} {
+        return
+    }
+    catch {exec kill {*}[pid $channel]}
+    catch {close $channel}
+}
+
+proc extract::simulate {folder text {allowed ""}} {
+    return [finish [launch $folder $text $allowed]]
 }
 
 #--- reading figures -----------------------------------------------------------
@@ -295,7 +322,9 @@ proc extract::read_values {output names} {
     return $values
 }
 
-proc extract::run {folder deck names {overrides {}} {header ""} {netlist ""}} {
+# A transistor run: the deck between the signoff header and netlist, with
+# .param overrides. start_run returns a handle, values_of its figures.
+proc extract::start_run {folder deck names {overrides {}} {header ""} {netlist ""}} {
     foreach {name variable} {header SIGNOFF_HEADER netlist SIGNOFF_NETLIST} {
         if {[set $name] ne ""} {
             continue
@@ -308,11 +337,19 @@ proc extract::run {folder deck names {overrides {}} {header ""} {netlist ""}} {
     set header [file normalize $header]
     set netlist [file normalize $netlist]
     set text [assemble $deck $header $netlist $overrides]
-    set output [simulate $folder $text]
-    if {[catch {read_values $output $names} values]} {
-        error "$values in $folder"
+    return [dict create run [launch $folder $text] names $names]
+}
+
+proc extract::values_of {handle} {
+    set output [finish [dict get $handle run]]
+    if {[catch {read_values $output [dict get $handle names]} values]} {
+        error "$values in [dict get $handle run folder]"
     }
     return $values
+}
+
+proc extract::run {folder deck names {overrides {}} {header ""} {netlist ""}} {
+    return [values_of [start_run $folder $deck $names $overrides $header $netlist]]
 }
 
 #--- all parameters ------------------------------------------------------------

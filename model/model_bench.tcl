@@ -9,8 +9,20 @@ source [file join $root model model_lib.tcl]
 
 set dir [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : [file join $root build model run]}]
 file mkdir $dir
+set started {}
 
 if {[catch {
+
+    #--- the transistor runs go on in the background ---------------------------
+    # PCE at 100 kHz, 2.0 V peak, and one wake-up record, on the extracted core.
+    set conditions {vpk 2.0}
+    set wake_names {vpd_v vwake_v}
+    set pce_run [extract::start_run [file join $dir pce_transistor] \
+        [file join $root benches pce.sp] pce_pct $conditions]
+    lappend started $pce_run
+    set wake_run [extract::start_run [file join $dir wake_transistor] \
+        [file join $root benches wake.sp] $wake_names $conditions]
+    lappend started $wake_run
 
     #--- parameters from the block benches -----------------------------------
     set params [extract::parameters $dir]
@@ -21,11 +33,9 @@ if {[catch {
     }
 
     #--- PCE at 100 kHz, 2.0 V peak ------------------------------------------
-    set conditions {vpk 2.0}
-    set transistor [extract::run [file join $dir pce_transistor] [file join $root benches pce.sp] \
-        pce_pct $conditions]
     set model [model::run [file join $dir pce_model] pce {pce_pct} $conditions \
         [file join $dir params.spice]]
+    set transistor [extract::values_of $pce_run]
     set pce_transistor [dict get $transistor pce_pct]
     set pce_model      [dict get $model pce_pct]
     puts [format "pce_transistor_pct = %.4f" $pce_transistor]
@@ -33,12 +43,10 @@ if {[catch {
     puts [format "pce_err_pts        = %.4f" [expr {abs($pce_model - $pce_transistor)}]]
 
     #--- one wake-up record ----------------------------------------------------
-    set names {vpd_v vwake_v}
-    set transistor [extract::run [file join $dir wake_transistor] [file join $root benches wake.sp] \
-        $names $conditions]
-    set model [model::run [file join $dir wake_model] wake $names $conditions \
+    set model [model::run [file join $dir wake_model] wake $wake_names $conditions \
         [file join $dir params.spice]]
-    foreach name $names {
+    set transistor [extract::values_of $wake_run]
+    foreach name $wake_names {
         puts [format "%-20s = %.5f" ${name}_transistor [dict get $transistor $name]]
         puts [format "%-20s = %.5f" ${name}_model [dict get $model $name]]
     }
@@ -48,6 +56,9 @@ if {[catch {
         [expr {1000 * abs([dict get $model vpd_v] - [dict get $transistor vpd_v])}]]
 
 } message]} {
+    foreach handle $started {
+        extract::abandon [dict get $handle run]
+    }
     puts stderr "model_bench: $message"
     exit 1
 }

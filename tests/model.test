@@ -204,6 +204,27 @@ test run-exit {a deck that ngspice rejects fails on its exit status} -body {
     extract::run [makeDirectory model_run4] $deck {vmid} {} $case_header $case_netlist
 } -returnCodes error -match glob -result {ngspice exited with status 1 in *}
 
+test run-side-by-side {two runs started together each read their own deck} -body {
+    set first [extract::start_run [makeDirectory model_run5] $case_deck {scaled} {gain 3} \
+        $case_header $case_netlist]
+    set second [extract::start_run [makeDirectory model_run6] $case_deck {scaled} {gain 5} \
+        $case_header $case_netlist]
+    set b [dict get [extract::values_of $second] scaled]
+    set a [dict get [extract::values_of $first] scaled]
+    list [near $a 2.25 1e-6] [near $b 3.75 1e-6]
+} -result {1 1}
+
+test run-abandon {an abandoned run's ngspice is ended and its channel closed} -body {
+    set handle [extract::start_run [makeDirectory model_run7] $case_deck {vmid} {tstop 1} \
+        $case_header $case_netlist]
+    set run [dict get $handle run]
+    set ids [pid [dict get $run channel]]
+    extract::abandon $run
+    after 200
+    list [expr {[dict get $run channel] in [chan names]}] \
+        [catch {exec kill -0 {*}$ids}]
+} -result {0 1}
+
 test read-formats {print, meas and echo lines read alike, the last one holds} -body {
     extract::read_values "vmid                =  7.500000e-01 from=  5.0e-07 to=  1.0e-06\nscaled = 2.25\nvmid = 7.6e-01\nipu = 125" \
         {vmid scaled ipu}
