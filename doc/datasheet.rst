@@ -91,7 +91,7 @@ Load on pg, rdy                    1 pF each               MCU inputs on vout
 5  Electrical characteristics
 =============================
 
-The figures below are from the clean-clone CI run of commit 92b1600 (``.ci/run``, that is
+The figures below are from the clean-clone CI run of commit 2587b90 (``.ci/run``, that is
 ``signoff run`` on ``signoff/rattle.toml`` and ``signoff/rr_core.toml``). Every whole-macro
 bench runs the netlist extracted from the drawn core (capacitance only), with the other blocks as schematics carrying estimated wire
 loads and the logic as kit cells with their extracted capacitance; the block benches run
@@ -380,4 +380,4 @@ free-running wake-up counter in ``rtl/rr_ctrl.sv`` (row logic_bench). The other 
 bench models, the load switch's resistance at 1.0 V storage, and the dropout bench, which
 restores the source at 0.9 V of storage, above the level at which ``ok`` falls.
 
-The CI run took 30 min 43 s on 8 cores and 179 CPU minutes.
+The CI run took 34 min 5 s on 8 cores and 224 CPU minutes.

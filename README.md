@@ -41,7 +41,7 @@ The macro `rr_top` has the pins below. Every signal pin is in the storage domain
 
 ## 2  Results
 
-The figures below are from `.ci/run` on a clean clone of commit 92b1600 (`signoff run` on
+The figures below are from `.ci/run` on a clean clone of commit 2587b90 (`signoff run` on
 `signoff/rattle.toml` and `signoff/rr_core.toml`). In every whole-macro bench the core is the
 netlist extracted by Magic from the drawn `rr_core` (capacitance only); the other analog blocks
 are schematics with estimated wire loads, and the logic is kit cells with their extracted
@@ -83,7 +83,7 @@ The project's own rows (POR, enable input, clock edges, power-down storage and d
 hold, crowbar currents, enable pulses, dropout, reverse charge, load switch, the model's
 wake-up record and `ok` delay) are given in the datasheet's electrical characteristics; all
 are met except rev_charge (19.5 to 30.8% against 25%, pending after three attempts). The four
-planted faults were caught. `.ci/run` took 30 min 43 s on 8 cores and 179 CPU minutes.
+planted faults were caught. `.ci/run` took 34 min 5 s on 8 cores and 224 CPU minutes (commit 2587b90).
 
 ## 3  Build and test
 
