@@ -11,7 +11,7 @@ KIT_SPICE  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GMID       := build/gmid/nfet_01v8.tsv build/gmid/pfet_01v8.tsv build/gmid/nfet_01v8_lvt.tsv
 CTRL       := build/rtl/rr_ctrl.spice
-LAYOUT     := build/layout/rr_core.gds
+LAYOUT     := build/layout/rr_core.gds build/layout/rr_bias.gds build/layout/rr_pgmon.gds
 MAGIC      ?= magic
 PYTHON_EXE ?= python3
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -56,14 +56,18 @@ build/model/rr_ctrl_cosim.vvp: rtl/rr_ctrl_cosim.sv rtl/rr_ctrl.sv
 	mkdir -p build/model
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o $@ $^ $(KIT_VLOG)/primitives.v $(KIT_VLOG)/sky130_fd_sc_hd.v
 
-#--- drawn core -------------------------------------------------------------------
+#--- drawn blocks ------------------------------------------------------------------
+# Each layout/NAME.tcl writes build/layout/NAME.gds; rr_core also reads the
+# bridge's and comparator's scripts.
 layout: $(LAYOUT)
 
-$(LAYOUT): layout/rr_core.tcl layout/bridge.tcl layout/cmp.tcl
+build/layout/rr_core.gds: layout/bridge.tcl layout/cmp.tcl
+
+build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
-	LAYOUT_OUT=build/layout $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/rr_core.tcl \
-		> build/layout/magic.log 2>&1 < /dev/null || { tail -20 build/layout/magic.log; exit 1; }
-	test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+	LAYOUT_OUT=build/layout $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< \
+		> build/layout/$*.log 2>&1 < /dev/null || { tail -20 build/layout/$*.log; exit 1; }
+	test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
 
 #--- tests -------------------------------------------------------------------------
 test: unit signoff
@@ -93,7 +97,9 @@ powerloss: build
 # and the core's layout.
 plots: build
 	$(TCLSH) doc/plots/plots.tcl
-	$(PYTHON_EXE) doc/plots/layout.py $(LAYOUT) doc/plots/rr_core_layout.png
+	for cell in rr_core rr_bias rr_pgmon; do \
+		$(PYTHON_EXE) doc/plots/layout.py build/layout/$$cell.gds doc/plots/$${cell}_layout.png || exit 1; \
+	done
 
 # Block benches at the crossings of the specification's ranges, kept in doc/runs.
 crossings: build
