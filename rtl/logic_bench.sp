@@ -201,8 +201,10 @@ foreach phase cold wake pulse loss por
   meas tran t_clk4 when v(xdut.clk)=0.5 rise=4 from=$&t_act
   meas tran t_rdy when v(rdy)=0.9 rise=1 from=$&t_act
   meas tran por_at_run find v(xdut.por_n) at=$&t_run
-  meas tran pg_top  max v(pg) from=$&t_start to=$&t_rdy
-  meas tran pg_base min v(pg) from=$&t_start to=$&t_rdy
+  * The rdy pin is gated by pg, so pg may rise a gate delay before it: pg must
+  * hold until the fourth edge, which sets the counter's ready.
+  meas tran pg_top  max v(pg) from=$&t_start to=$&t_clk4
+  meas tran pg_base min v(pg) from=$&t_start to=$&t_clk4
   let t_settled = t_rdy + 10n
   meas tran pg_rdy find v(pg) at=$&t_settled
   meas tran rdy_min min v(rdy) from=$&t_settled to=$&t_limit

@@ -16,8 +16,9 @@ module rr_ctrl (
 );
 
     logic [1:0] count;
-    logic       rdy_late;
-    logic       rdy_mid;
+    logic       ready;
+    logic       ready_late;
+    logic       ready_mid;
 
     //--- run -----------------------------------------------------------------
     assign run = en & por_n;
@@ -35,26 +36,32 @@ module rr_ctrl (
     always_ff @(posedge clk or negedge act)
         if (!act) begin
             count <= 2'd0;
-            rdy   <= 1'b0;
+            ready <= 1'b0;
         end else begin
             if (count != 2'd3)
                 count <= count + 2'd1;
             if (count == 2'd3)
-                rdy <= 1'b1;
+                ready <= 1'b1;
         end
 
     //--- power-good latch ----------------------------------------------------
     // A kit latch with its own reset, so that POR clears pg directly and not
     // through the gate's logic, where por_n rising could race the gate closing.
-    sky130_fd_sc_hd__dlrtp_1 pg_latch (.D(pgr), .GATE(rdy), .RESET_B(por_n), .Q(pg));
+    sky130_fd_sc_hd__dlrtp_1 pg_latch (.D(pgr), .GATE(ready), .RESET_B(por_n), .Q(pg));
+
+    //--- ready pin -----------------------------------------------------------
+    // The MCU reads rdy from its own switched rail. Gated by pg, rdy falls
+    // when a dropout opens the switch, so it never feeds a dead rail through
+    // an input clamp.
+    assign rdy = ready & pg;
 
     //--- monitor enable ------------------------------------------------------
-    // rdy falls after run, and the latch closes on rdy, so mon must outlast rdy.
-    // Two kit delay cells hold the monitor and its bias on until the latch has
-    // closed; otherwise pgr falling first would be captured.
-    sky130_fd_sc_hd__dlygate4sd3_1 delay_first  (.A(rdy),     .X(rdy_mid));
-    sky130_fd_sc_hd__dlygate4sd3_1 delay_second (.A(rdy_mid), .X(rdy_late));
+    // ready falls after run, and the latch closes on ready, so mon must outlast
+    // it. Two kit delay cells hold the monitor and its bias on until the latch
+    // has closed; otherwise pgr falling first would be captured.
+    sky130_fd_sc_hd__dlygate4sd3_1 delay_first  (.A(ready),     .X(ready_mid));
+    sky130_fd_sc_hd__dlygate4sd3_1 delay_second (.A(ready_mid), .X(ready_late));
 
-    assign mon = run | rdy_late;
+    assign mon = run | ready_late;
 
 endmodule

@@ -129,8 +129,11 @@ module rr_ctrl_tb;
         //--- monitor low once ready ----------------------------------------------
         pgr_level = 1'b0;
         #10 check(pg, 1'b0, "pg follows a low monitor once ready");
+        check(rdy, 1'b0, "rdy falls with pg");
+        check(act, 1'b1, "act stays with pg low");
         pgr_level = 1'b1;
         #10 check(pg, 1'b1, "pg back high");
+        check(rdy, 1'b1, "rdy back with pg");
 
         //--- storage lost --------------------------------------------------------
         por_n = 1'b0;
