@@ -119,9 +119,4 @@ xmqn  okq   okc   gnd   gnd   sky130_fd_pr__nfet_01v8  w=0.42  l=2     ad=0.122 
 xmkp  ok    okq   vst   vst   sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
 xmkn  ok    okq   gnd   gnd   sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
 
-*--- wire load, removed once drawn -------------------------------------------
-cwgp  vgp   gnd   10f
-cwgn  vgn   gnd   5f
-cwok  okd   gnd   2f
-
 .ends
