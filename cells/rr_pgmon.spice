@@ -91,9 +91,4 @@ xmon  dn    d     gnd   gnd   sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.122 
 xmqp  pgr   dn    vst   vst   sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
 xmqn  pgr   dn    gnd   gnd   sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
 
-*--- wire load, removed once drawn ---------------------------------------------
-cwtp  tap   gnd   5f
-cwd   d     gnd   2f
-cwdp  dp    gnd   2f
-
 .ends
