@@ -163,7 +163,7 @@ bias and monitor off. Storage settles at the level that the MOS diodes keep agai
 wake-up repeats the start from ``en``'s release.
 
 The timing diagram below is a record of the Verilog-A model at its tt parameters (``make
-records``, ``model/sequence.sp``): cold start from empty storage, power-down at 200 us and
+records``, ``model/model_sequence.sp``): cold start from empty storage, power-down at 200 us and
 wake-up at 300 us, at 2.0 V peak and 100 kHz with the 20 kohm load.
 
 .. image:: plots/sequence.png

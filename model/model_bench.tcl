@@ -4,7 +4,7 @@
 #=============================================================================
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root model extract.tcl]
+source [file join $root model decks.tcl]
 source [file join $root model model_lib.tcl]
 
 set dir [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : [file join $root build model run]}]
@@ -17,17 +17,17 @@ if {[catch {
     # PCE at 100 kHz, 2.0 V peak, and one wake-up record, on the extracted core.
     set conditions {vpk 2.0}
     set wake_names {vpd_v vwake_v}
-    set pce_run [extract::start_run [file join $dir pce_transistor] \
+    set pce_run [decks::start_run [file join $dir pce_transistor] \
         [file join $root benches pce.sp] pce_pct $conditions]
     lappend started $pce_run
-    set wake_run [extract::start_run [file join $dir wake_transistor] \
+    set wake_run [decks::start_run [file join $dir wake_transistor] \
         [file join $root benches wake.sp] $wake_names $conditions]
     lappend started $wake_run
 
     #--- parameters from the block benches -----------------------------------
-    set params [extract::parameters $dir]
+    set params [decks::parameters $dir]
     dict set params v_ref $env(SIGNOFF_VDD)
-    extract::write_params $params [file join $dir params.spice]
+    decks::write_params $params [file join $dir params.spice]
     foreach {name unit scale} $model::printed {
         puts [format "%-14s = %.6g" ${name}_$unit [expr {[dict get $params $name] * $scale}]]
     }
@@ -35,7 +35,7 @@ if {[catch {
     #--- PCE at 100 kHz, 2.0 V peak ------------------------------------------
     set model [model::run [file join $dir pce_model] pce {pce_pct} $conditions \
         [file join $dir params.spice]]
-    set transistor [extract::values_of $pce_run]
+    set transistor [decks::values_of $pce_run]
     set pce_transistor [dict get $transistor pce_pct]
     set pce_model      [dict get $model pce_pct]
     puts [format "pce_transistor_pct = %.4f" $pce_transistor]
@@ -45,7 +45,7 @@ if {[catch {
     #--- one wake-up record ----------------------------------------------------
     set model [model::run [file join $dir wake_model] wake $wake_names $conditions \
         [file join $dir params.spice]]
-    set transistor [extract::values_of $wake_run]
+    set transistor [decks::values_of $wake_run]
     foreach name $wake_names {
         puts [format "%-20s = %.5f" ${name}_transistor [dict get $transistor $name]]
         puts [format "%-20s = %.5f" ${name}_model [dict get $model $name]]
@@ -57,7 +57,7 @@ if {[catch {
 
 } message]} {
     foreach handle $started {
-        extract::abandon [dict get $handle run]
+        decks::abandon [dict get $handle run]
     }
     puts stderr "model_bench: $message"
     exit 1

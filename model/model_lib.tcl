@@ -52,7 +52,7 @@ proc model::deck {name overrides params {header ""} {netlist ""}} {
             error "no $file (make model)"
         }
     }
-    set text [extract::assemble [file join $root model $name.sp] $header $netlist $overrides]
+    set text [decks::assemble [file join $root model model_$name.sp] $header $netlist $overrides]
     set lines [split $text \n]
     set text [join [linsert $lines 2 ".include \"$params\""] \n]
     return [string map [list {$ROOT} $root] $text]
@@ -63,8 +63,8 @@ proc model::deck {name overrides params {header ""} {netlist ""}} {
 # messages are dropped before the output is judged, nothing else.
 proc model::run {folder name names overrides params {header ""} {netlist ""}} {
     set text [deck $name $overrides $params $header $netlist]
-    set output [extract::simulate $folder $text {time reversal .* in Icarus Shim VPI}]
-    if {[catch {extract::read_values $output $names} values]} {
+    set output [decks::simulate $folder $text {time reversal .* in Icarus Shim VPI}]
+    if {[catch {decks::read_values $output $names} values]} {
         error "$values in $folder"
     }
     return $values

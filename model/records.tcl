@@ -7,7 +7,7 @@
 # cells.spice and params.spice are used.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root model extract.tcl]
+source [file join $root model decks.tcl]
 source [file join $root model model_lib.tcl]
 
 if {$argc != 1} {

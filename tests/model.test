@@ -1,5 +1,5 @@
 #=============================================================================
-# model.test   model extraction: block decks, assembler and reader
+# model.test   model parameter decks, assembler and reader
 #=============================================================================
 
 package require tcltest
@@ -8,7 +8,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 
 source [file join $root tests bench_lib.tcl]
-source [file join $root model extract.tcl]
+source [file join $root model decks.tcl]
 
 set cases [file join $root tests cases]
 
@@ -52,7 +52,7 @@ test switch-not-driven {a gate left high, or act low, voids both figures} -body 
 # and rises 150 ns after in - vst crosses zero, and on the ramp it rises
 # 200 ns after in - vst crosses -15 mV.
 proc cmp_source {deck} {
-    set cards [extract::cards $deck]
+    set cards [decks::cards $deck]
     set card [lsearch -inline -regexp $cards {^vsrc\s}]
     return [regsub {^vsrc\s+src\s+0} [string map {"\n+" " "} $card] "vsrc inp 0"]
 }
@@ -157,101 +157,101 @@ set case_header  [file join $cases model_header.spice]
 set case_netlist [file join $cases model_netlist.spice]
 
 test assemble-cells {the netlist's cell replaces the included copy, other parts stay} -body {
-    set text [extract::assemble $case_deck $case_header $case_netlist]
+    set text [decks::assemble $case_deck $case_header $case_netlist]
     list [llength [regexp -all -inline -line {^\.subckt model_cell} $text]] \
         [llength [regexp -all -inline -line {^\.subckt model_load} $text]] \
         [lindex [split $text \n] 0] [lindex [split $text \n] end]
 } -result {0 1 {* model_deck   divider through an included part, for the extraction tests} .end}
 
 test assemble-params {the header's vdd wins, an override replaces the deck's value} -body {
-    set text [extract::assemble $case_deck $case_header $case_netlist {gain 3}]
+    set text [decks::assemble $case_deck $case_header $case_netlist {gain 3}]
     regexp -all -inline -line {^\.param.*$} $text
 } -result {{.param gain = 3} {.param tstop = 1u}}
 
 test assemble-bad-override {an unknown parameter, or one the header sets, cannot be overridden} -body {
-    list [catch {extract::assemble $case_deck $case_header $case_netlist {gian 3}} first] $first \
-        [catch {extract::assemble $case_deck $case_header $case_netlist {vdd 1.2}} second] $second
+    list [catch {decks::assemble $case_deck $case_header $case_netlist {gian 3}} first] $first \
+        [catch {decks::assemble $case_deck $case_header $case_netlist {vdd 1.2}} second] $second
 } -match glob -result {1 {no .param gian in *} 1 {vdd is set by the header*}}
 
 test assemble-param-cards {a .param card splits into its assignments, braces kept whole} -body {
-    extract::assignments ".param a=1 b = {c * (d + 2)}\n+ e='f'"
+    decks::assignments ".param a=1 b = {c * (d + 2)}\n+ e='f'"
 } -result {a 1 b {{c * (d + 2)}} e 'f'}
 
 test assemble-garbled-param {a .param card that does not parse fails} -body {
-    extract::assignments ".param a=1 b"
+    decks::assignments ".param a=1 b"
 } -returnCodes error -match glob -result {cannot read .param card*}
 
 #--- running and reading ---------------------------------------------------------------
 # The netlist's 1 kohm over the 1 kohm load halves the header's 1.5 V. The
 # included 3 kohm copy would give 0.375 V and the deck's own vdd 0.9 V.
 test run-divider {the assembled deck runs from its own folder and reads 0.75 V} -body {
-    set values [extract::run [makeDirectory model_run1] $case_deck {vmid scaled} {gain 3} \
+    set values [decks::run [makeDirectory model_run1] $case_deck {vmid scaled} {gain 3} \
         $case_header $case_netlist]
     list [near [dict get $values vmid] 0.75 1e-6] [near [dict get $values scaled] 2.25 1e-6] \
         [file exists [file join [temporaryDirectory] model_run1 .spiceinit]]
 } -result {1 1 1}
 
 test run-missing {an expected figure that the deck does not print fails} -body {
-    extract::run [makeDirectory model_run2] $case_deck {vmid vtop} {} $case_header $case_netlist
+    decks::run [makeDirectory model_run2] $case_deck {vmid vtop} {} $case_header $case_netlist
 } -returnCodes error -match glob -result {no figure vtop in the output in *}
 
 test run-failed-measure {a measure that fails voids the run} -body {
-    extract::run [makeDirectory model_run3] $case_deck {vmid} {tstop 0.2u} $case_header $case_netlist
+    decks::run [makeDirectory model_run3] $case_deck {vmid} {tstop 0.2u} $case_header $case_netlist
 } -returnCodes error -match glob -result {ngspice reported in *: Error: measure  vmid *}
 
 test run-exit {a deck that ngspice rejects fails on its exit status} -body {
     set deck [makeFile "* unknown cell\nx1 a 0 model_none\n.tran 1n 10n\n.end" model_bad.sp]
-    extract::run [makeDirectory model_run4] $deck {vmid} {} $case_header $case_netlist
+    decks::run [makeDirectory model_run4] $deck {vmid} {} $case_header $case_netlist
 } -returnCodes error -match glob -result {ngspice exited with status 1 in *}
 
 test run-side-by-side {two runs started together each read their own deck} -body {
-    set first [extract::start_run [makeDirectory model_run5] $case_deck {scaled} {gain 3} \
+    set first [decks::start_run [makeDirectory model_run5] $case_deck {scaled} {gain 3} \
         $case_header $case_netlist]
-    set second [extract::start_run [makeDirectory model_run6] $case_deck {scaled} {gain 5} \
+    set second [decks::start_run [makeDirectory model_run6] $case_deck {scaled} {gain 5} \
         $case_header $case_netlist]
-    set b [dict get [extract::values_of $second] scaled]
-    set a [dict get [extract::values_of $first] scaled]
+    set b [dict get [decks::values_of $second] scaled]
+    set a [dict get [decks::values_of $first] scaled]
     list [near $a 2.25 1e-6] [near $b 3.75 1e-6]
 } -result {1 1}
 
 test run-abandon {an abandoned run's ngspice is ended and its channel closed} -body {
-    set handle [extract::start_run [makeDirectory model_run7] $case_deck {vmid} {tstop 1} \
+    set handle [decks::start_run [makeDirectory model_run7] $case_deck {vmid} {tstop 1} \
         $case_header $case_netlist]
     set run [dict get $handle run]
     set ids [pid [dict get $run channel]]
-    extract::abandon $run
+    decks::abandon $run
     after 200
     list [expr {[dict get $run channel] in [chan names]}] \
         [catch {exec kill -0 {*}$ids}]
 } -result {0 1}
 
 test read-formats {print, meas and echo lines read alike, the last one holds} -body {
-    extract::read_values "vmid                =  7.500000e-01 from=  5.0e-07 to=  1.0e-06\nscaled = 2.25\nvmid = 7.6e-01\nipu = 125" \
+    decks::read_values "vmid                =  7.500000e-01 from=  5.0e-07 to=  1.0e-06\nscaled = 2.25\nvmid = 7.6e-01\nipu = 125" \
         {vmid scaled ipu}
 } -result {vmid 0.76 scaled 2.25 ipu 125.0}
 
 test read-garbled {nan, a broken number or an empty value fails} -body {
     set results {}
     foreach text {"a = nan" "a = -nan" "a = 1.2.3" "a = " "a = inf" "a = 1.0e+00,2.0e+00"} {
-        lappend results [catch {extract::read_values $text a}]
+        lappend results [catch {decks::read_values $text a}]
     }
     set results
 } -result {1 1 1 1 1 1}
 
 #--- parameters and their file ---------------------------------------------------------
 test parameters-scale {figures are scaled to SI and held to their range} -body {
-    set saved $extract::runs
-    set extract::runs [list case tests/cases/model_deck.sp {gain 3} {vmid v_mid 1e3 0 1e3 scaled s 1 0 3}]
-    set good [catch {extract::parameters [makeDirectory model_run5] $case_header $case_netlist} params]
-    set extract::runs [list case tests/cases/model_deck.sp {} {vmid v_mid 1 0 0.5}]
-    set bad [catch {extract::parameters [makeDirectory model_run6] $case_header $case_netlist} message]
-    set extract::runs $saved
+    set saved $decks::runs
+    set decks::runs [list case tests/cases/model_deck.sp {gain 3} {vmid v_mid 1e3 0 1e3 scaled s 1 0 3}]
+    set good [catch {decks::parameters [makeDirectory model_run5] $case_header $case_netlist} params]
+    set decks::runs [list case tests/cases/model_deck.sp {} {vmid v_mid 1 0 0.5}]
+    set bad [catch {decks::parameters [makeDirectory model_run6] $case_header $case_netlist} message]
+    set decks::runs $saved
     list $good [near [dict get $params v_mid] 750 1e-3] [near [dict get $params s] 2.25 1e-6] $bad $message
 } -match glob -result {0 1 1 1 {v_mid = 0.75* from case.vmid is outside 0 to 0.5}}
 
 test write-params {the file says it was generated and holds one .param a parameter} -body {
     set file [file join [temporaryDirectory] model_params.spice]
-    extract::write_params {ron_p 21.294 td_off 1.428e-07} $file
+    decks::write_params {ron_p 21.294 td_off 1.428e-07} $file
     set in [open $file r]
     set lines [split [string trim [read $in]] \n]
     close $in

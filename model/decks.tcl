@@ -1,8 +1,8 @@
 #=============================================================================
-# extract.tcl   model parameters from block benches at one corner
+# decks.tcl   assemble, run and read the model's ngspice decks
 #=============================================================================
 
-namespace eval extract {
+namespace eval decks {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
     # signoff runs its own decks with these settings, and hsa changes results
@@ -75,7 +75,7 @@ set ngbehavior=hsa
 #--- reading decks -------------------------------------------------------------
 # Continuation lines are joined to their card, so a card is dropped or kept
 # as a whole.
-proc extract::cards {file} {
+proc decks::cards {file} {
     set in [open $file r]
     set lines [split [read $in] \n]
     close $in
@@ -90,7 +90,7 @@ proc extract::cards {file} {
     return $cards
 }
 
-proc extract::subckt_names {file} {
+proc decks::subckt_names {file} {
     set names {}
     foreach card [cards $file] {
         if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $card -> name]} {
@@ -101,7 +101,7 @@ proc extract::subckt_names {file} {
 }
 
 # name and value pairs of a .param card, in order
-proc extract::assignments {card} {
+proc decks::assignments {card} {
     set text [string map {"\n+" " "} $card]
     if {![regexp -nocase {^\s*\.param\s+(.*)$} $text -> body]} {
         error "not a .param card: $card"
@@ -119,7 +119,7 @@ proc extract::assignments {card} {
     return $pairs
 }
 
-proc extract::param_names {file} {
+proc decks::param_names {file} {
     set names {}
     foreach card [cards $file] {
         if {[regexp -nocase {^\s*\.param\s} $card]} {
@@ -135,7 +135,7 @@ proc extract::param_names {file} {
 # Included files are inlined in place. A subcircuit that the netlist defines
 # is dropped from them, so the extracted core and signoff's cells are used,
 # and a .param that the header sets is dropped, so the corner's value holds.
-proc extract::inline {file context depth} {
+proc decks::inline {file context depth} {
     upvar 1 $context state
     if {$depth > 8} {
         error "includes nested deeper than 8 at $file"
@@ -204,7 +204,7 @@ proc extract::inline {file context depth} {
     return $kept
 }
 
-proc extract::assemble {deck header netlist {overrides {}}} {
+proc decks::assemble {deck header netlist {overrides {}}} {
     set state [dict create subckts [subckt_names $netlist] header [param_names $header] \
         overrides {} used {}]
     dict for {name value} $overrides {
@@ -227,7 +227,7 @@ proc extract::assemble {deck header netlist {overrides {}}} {
 #--- running ngspice -----------------------------------------------------------
 # A run starts in the background and is judged when it is finished, so that
 # the long transistor runs can go on beside the short ones. One thread each.
-proc extract::launch {folder text {allowed ""}} {
+proc decks::launch {folder text {allowed ""}} {
     variable spiceinit
     set folder [file normalize $folder]
     file mkdir $folder
@@ -251,7 +251,7 @@ proc extract::launch {folder text {allowed ""}} {
 }
 
 # Waits for the run, then fails it on a non-zero exit or an error line.
-proc extract::finish {run} {
+proc decks::finish {run} {
     dict with run {}
     set status [catch {close $channel} message options]
 
@@ -279,7 +279,7 @@ proc extract::finish {run} {
 
 # Ends a run that is no longer wanted (the bench failed elsewhere), by the
 # process id of the ngspice that launch started.
-proc extract::abandon {run} {
+proc decks::abandon {run} {
     set channel [dict get $run channel]
     if {$channel ni [chan names]} {
         return
@@ -288,12 +288,12 @@ proc extract::abandon {run} {
     catch {close $channel}
 }
 
-proc extract::simulate {folder text {allowed ""}} {
+proc decks::simulate {folder text {allowed ""}} {
     return [finish [launch $folder $text $allowed]]
 }
 
 #--- reading figures -----------------------------------------------------------
-proc extract::number {text} {
+proc decks::number {text} {
     if {![string is double -strict $text] || [string match -nocase *nan* $text]
             || [string match -nocase *inf* $text]} {
         error "not a number: '$text'"
@@ -302,7 +302,7 @@ proc extract::number {text} {
 }
 
 # The last `name = value` line of a name holds, as print and echo give it.
-proc extract::read_values {output names} {
+proc decks::read_values {output names} {
     set found [dict create]
     foreach line [split $output \n] {
         if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S*)} $line -> name value]} {
@@ -324,7 +324,7 @@ proc extract::read_values {output names} {
 
 # A transistor run: the deck between the signoff header and netlist, with
 # .param overrides. start_run returns a handle, values_of its figures.
-proc extract::start_run {folder deck names {overrides {}} {header ""} {netlist ""}} {
+proc decks::start_run {folder deck names {overrides {}} {header ""} {netlist ""}} {
     foreach {name variable} {header SIGNOFF_HEADER netlist SIGNOFF_NETLIST} {
         if {[set $name] ne ""} {
             continue
@@ -340,7 +340,7 @@ proc extract::start_run {folder deck names {overrides {}} {header ""} {netlist "
     return [dict create run [launch $folder $text] names $names]
 }
 
-proc extract::values_of {handle} {
+proc decks::values_of {handle} {
     set output [finish [dict get $handle run]]
     if {[catch {read_values $output [dict get $handle names]} values]} {
         error "$values in [dict get $handle run folder]"
@@ -348,12 +348,12 @@ proc extract::values_of {handle} {
     return $values
 }
 
-proc extract::run {folder deck names {overrides {}} {header ""} {netlist ""}} {
+proc decks::run {folder deck names {overrides {}} {header ""} {netlist ""}} {
     return [values_of [start_run $folder $deck $names $overrides $header $netlist]]
 }
 
 #--- all parameters ------------------------------------------------------------
-proc extract::parameters {dir {header ""} {netlist ""}} {
+proc decks::parameters {dir {header ""} {netlist ""}} {
     variable root
     variable runs
     variable low_storage
@@ -377,13 +377,13 @@ proc extract::parameters {dir {header ""} {netlist ""}} {
     return $params
 }
 
-proc extract::write_params {params file} {
+proc decks::write_params {params file} {
     set width 0
     dict for {name value} $params {
         set width [expr {max($width, [string length $name])}]
     }
     set out [open $file w]
-    puts $out "* rr_model parameters, generated by model/extract.tcl from the block benches"
+    puts $out "* rr_model parameters, generated by model/decks.tcl from the block benches"
     dict for {name value} $params {
         puts $out [format ".param %-*s = %.6e" $width $name $value]
     }

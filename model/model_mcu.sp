@@ -1,6 +1,6 @@
-* mcu   model with a periodically waking MCU
+* model_mcu   model with a periodically waking MCU
 *=============================================================================
-* mcu.sp   storage, pg and energy over many MCU bursts
+* model_mcu.sp   storage, pg and energy over many MCU bursts
 *=============================================================================
 
 .param vpk     = 2.0
@@ -14,7 +14,7 @@
 .csparam bursts = {bursts}
 .csparam tstop  = {tstop}
 
-.include harvest.sp
+.include model_harvest.sp
 
 *--- storage and MCU load --------------------------------------------------------
 * The MCU sleeps on 200 kohm with the macro in power-down. It wakes the macro

@@ -1,6 +1,6 @@
-* wake   wake-up of the model from settled power-down
+* model_wake   wake-up of the model from settled power-down
 *=============================================================================
-* wake.sp   model storage through power-down and wake-up
+* model_wake.sp   model storage through power-down and wake-up
 *=============================================================================
 
 .param vpk    = 2.0
@@ -17,7 +17,7 @@
 .csparam twake  = {twake}
 .csparam tstop  = {tstop}
 
-.include harvest.sp
+.include model_harvest.sp
 
 *--- storage and load --------------------------------------------------------------
 cst    vst   0     10n  ic={vpk - 0.16}

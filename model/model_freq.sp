@@ -1,6 +1,6 @@
-* freq   model PCE and storage at one source frequency
+* model_freq   model PCE and storage at one source frequency
 *=============================================================================
-* freq.sp   model PCE and storage against source frequency
+* model_freq.sp   model PCE and storage against source frequency
 *=============================================================================
 
 .param vpk    = 2.0
@@ -10,7 +10,7 @@
 .csparam tstart = {tstart}
 .csparam tstop  = {tstop}
 
-.include harvest.sp
+.include model_harvest.sp
 
 *--- storage, load, MCU idle -----------------------------------------------------
 * At 1 kHz the wake-up counter alone takes 4 ms, so storage starts near its

@@ -1,6 +1,6 @@
-* pce   power conversion efficiency of the model
+* model_pce   power conversion efficiency of the model
 *=============================================================================
-* pce.sp   model PCE over settled source cycles
+* model_pce.sp   model PCE over settled source cycles
 *=============================================================================
 
 .param vpk    = 2.0
@@ -10,7 +10,7 @@
 .csparam tstart = {tstart}
 .csparam tstop  = {tstop}
 
-.include harvest.sp
+.include model_harvest.sp
 
 *--- storage, load, MCU idle -----------------------------------------------------
 cst    vst   0     10n  ic={vpk - 0.16}

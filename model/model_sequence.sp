@@ -1,6 +1,6 @@
-* sequence   model through cold start, power-down and wake-up
+* model_sequence   model through cold start, power-down and wake-up
 *=============================================================================
-* sequence.sp   control sequence of the model for the timing diagram
+* model_sequence.sp   control sequence of the model for the timing diagram
 *=============================================================================
 
 .param vpk    = 2.0
@@ -9,7 +9,7 @@
 .param tpdlen = 100u
 .param tstop  = 400u
 
-.include harvest.sp
+.include model_harvest.sp
 
 *--- empty storage, MCU asks for power-down at tpd ----------------------------------
 cst    vst   0     10n  ic=0

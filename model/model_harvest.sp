@@ -1,5 +1,5 @@
 *=============================================================================
-* harvest.sp   source, model and pin loads of the model benches
+* model_harvest.sp   source, model and pin loads of the model benches
 *=============================================================================
 
 .include rr_model.spice
