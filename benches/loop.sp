@@ -5,9 +5,15 @@
 
 .param vpk    = 2.0
 .param freq   = 100k
+.param tcount = 10u
+.param cycles = 6
 .param tstart = 20u
-.param tstop  = 50u
+.param tend   = 50u
+.param tstop  = {tcount + cycles / freq}
+.csparam tcount = {tcount}
+.csparam cycles = {cycles}
 .csparam tstart = {tstart}
+.csparam tend   = {tend}
 .csparam tstop  = {tstop}
 .csparam freq   = {freq}
 
@@ -28,28 +34,40 @@ save v(vst) v(inp) v(inn) v(xdut.xcore.gp) v(xdut.xcore.gn) v(xdut.act) i(vs)
 run
 let t      = time
 let n      = length(t)
-let inside = t[1,n-1] ge tstart
-let cycles = (tstop - tstart) * freq
+let inside = t[1,n-1] ge tcount
 
-* falling crossings of each gate through half storage
+*--- turn-ons in every source cycle ------------------------------------------------
+* A turn-on is a falling crossing of the gate through half storage. Cycles run
+* from one zero crossing of the source to the next but one, so each holds one
+* conduction a side. The row judges every value printed under its name: side P's
+* cycles come first, then side N's.
 let onp   = v(xdut.xcore.gp) lt (0.5 * v(vst))
 let onn   = v(xdut.xcore.gn) lt (0.5 * v(vst))
-let risep = (onp[1,n-1] gt onp[0,n-2]) and inside
-let risen = (onn[1,n-1] gt onn[0,n-2]) and inside
-let turnons_p = mean(risep) * length(risep) / cycles
-let turnons_n = mean(risen) * length(risen) / cycles
-* the row judges every value printed under its name, so both sides are printed
-let turnons_per_cycle = turnons_p
-print turnons_per_cycle
-let turnons_per_cycle = turnons_n
-print turnons_per_cycle
+let risep = onp[1,n-1] gt onp[0,n-2]
+let risen = onn[1,n-1] gt onn[0,n-2]
+let side = 0
+while side lt 2
+  let rises = risep
+  if side gt 0
+    let rises = risen
+  end
+  let cycle = 0
+  while cycle lt cycles
+    let tcycle  = tcount + cycle / freq
+    let incycle = (t[1,n-1] ge tcycle) and (t[1,n-1] lt tcycle + 1 / freq)
+    let turnons_per_cycle = floor(mean(rises * incycle) * length(rises) + 0.5)
+    print turnons_per_cycle
+    let cycle = cycle + 1
+  end
+  let side = side + 1
+end
 
-* act falling after the comparators took over (0 when the loops hold)
+*--- act falling in the counted cycles (0 when the loops hold) ----------------------
 let acthi     = v(xdut.act) gt (0.5 * v(vst))
 let actfall   = (acthi[1,n-1] lt acthi[0,n-2]) and inside
 let act_drops = mean(actfall) * length(actfall)
 
-* threshold and delays on side P
+*--- threshold and delays, side P -------------------------------------------------
 let dp    = v(inp) - v(vst)
 let gpd   = v(xdut.xcore.gp) - 0.5 * v(vst)
 meas tran t_up   when dp=0  rise=1 td=$&tstart
@@ -63,6 +81,7 @@ meas tran vth_v  find dp when gpd=0 rise=1 td=$&t_on
 let ton_ns  = (t_on - t_up) * 1e9
 let toff_ns = (t_off - t_down) * 1e9
 let vth_mv  = vth_v * 1000
+
 *--- reverse charge, side P --------------------------------------------------
 * Current back into the source while the P switch is still on, against the
 * forward charge of the same window.
@@ -70,10 +89,10 @@ let ip     = -i(vs)
 let gplow  = v(xdut.xcore.gp) lt (0.5 * v(vst))
 let ifwd   = ip * (ip gt 0)
 let irev   = -ip * (ip lt 0) * gplow
-meas tran qfwd integ ifwd from=$&tstart to=$&tstop
-meas tran qrev integ irev from=$&tstart to=$&tstop
+meas tran qfwd integ ifwd from=$&tstart to=$&tend
+meas tran qrev integ irev from=$&tstart to=$&tend
 let qrev_pct = 100 * qrev / qfwd
-print turnons_p turnons_n ton_ns toff_ns vth_mv act_drops qrev_pct
+print ton_ns toff_ns vth_mv act_drops qrev_pct
 .endc
 
 .end

@@ -211,25 +211,79 @@ test lsw-missing-node {a circuit without vout fails} -body {
     list [dict exists $values ron_ohm] [spice_error $output]
 } -result {0 1}
 
-#--- iq and ipd: supply current through the shared part ------------------------------
-# Both benches read isup from the .control block of parts/quiet.sp. The supply
-# gives 10 uA until 79 us, then `current`.
-proc quiet_circuit {current} {
-    return "vsup supply 0 1.8\niload supply 0 pwl(0 10u 79u 10u 79.01u $current)\n.tran 100n 120u 0 100n"
+#--- iq and ipd: supply current and state through the shared part -------------------
+# Both benches read isup from the .control block of parts/quiet.sp, whose window
+# runs from 80 to 120 us. The supply gives 10 uA until 79 us, then `current`.
+# act, ok and run follow storage times their gates.
+proc quiet_circuit {current {act 1} {ok 1} {run 0} {tstop 120u}} {
+    return [join [list \
+        ".subckt fake_top vst" \
+        "vgact gact 0 $act" \
+        "bact act 0 v = v(vst) * v(gact)" \
+        "vgok gok 0 $ok" \
+        "bok ok 0 v = v(vst) * v(gok)" \
+        "vgrun grun 0 $run" \
+        "brun run 0 v = v(vst) * v(grun)" \
+        ".ends" \
+        "xdut vst fake_top" \
+        "vsup supply 0 1.8" \
+        "rsup supply vst 1" \
+        "iload vst 0 pwl(0 10u 79u 10u 79.01u $current)" \
+        ".tran 100n $tstop 0 100n"] \n]
 }
 
 set iq_bench  [file join $root benches iq.sp]
 set ipd_bench [file join $root benches ipd.sp]
 
-test iq-known {3 uA from 80 us reads 3 uA} -body {
+test iq-known {3 uA from 80 us reads 3 uA, act and ok held} -body {
     lassign [run_deck iq1 [quiet_circuit 3u] $iq_bench] values
-    near [dict get $values iq_ua] 3 0.001
-} -result 1
+    list [near [dict get $values iq_ua] 3 0.001] [dict get $values act_held] [dict get $values ok_held]
+} -result {1 1.000000e+00 1.000000e+00}
 
-test ipd-known {40 nA from 80 us reads 40 nA} -body {
+# A bias that never started leaves ok and act low, and 0.14 uA passes iq_active.
+test iq-dead {ok and act never high read 0 at a current that passes} -body {
+    lassign [run_deck iq2 [quiet_circuit 0.14u 0 0] $iq_bench] values
+    list [near [dict get $values iq_ua] 0.14 0.001] [dict get $values act_held] [dict get $values ok_held]
+} -result {1 0.000000e+00 0.000000e+00}
+
+# act at 0.55 of storage holds, at 0.45 it does not; ok drops for 1 us at
+# 100 us, inside the window, and act for 1 us at 70 us, before it
+test iq-threshold {act at 0.45 of storage and a 1 us drop of ok in the window read 0} -body {
+    set drop "pwl(0 1 100u 1 100.01u 0 101u 0 101.01u 1)"
+    lassign [run_deck iq3 [quiet_circuit 3u 0.45 $drop] $iq_bench] low
+    set early "pwl(0 1 70u 1 70.01u 0 71u 0 71.01u 1)"
+    lassign [run_deck iq4 [quiet_circuit 3u 0.55 $early] $iq_bench] high
+    list [dict get $low act_held] [dict get $low ok_held] [dict get $high act_held] [dict get $high ok_held]
+} -result {0.000000e+00 0.000000e+00 1.000000e+00 1.000000e+00}
+
+test iq-short {a run that ends before the window reads 0} -body {
+    lassign [run_deck iq5 [quiet_circuit 3u 1 1 0 60u] $iq_bench] values
+    list [dict get $values act_held] [dict get $values ok_held]
+} -result {0.000000e+00 0.000000e+00}
+
+test iq-missing-node {a circuit without ok fails} -body {
+    lassign [run_deck iq6 [regsub -line {^bok .*$} [quiet_circuit 3u] ""] $iq_bench] values output
+    list [dict exists $values ok_held] [spice_error $output]
+} -result {0 1}
+
+test ipd-known {40 nA from 80 us reads 40 nA, run held low} -body {
     lassign [run_deck ipd1 [quiet_circuit 40n] $ipd_bench] values
-    near [dict get $values ipd_na] 40 0.01
-} -result 1
+    list [near [dict get $values ipd_na] 40 0.01] [dict get $values run_low]
+} -result {1 1.000000e+00}
+
+# run at 0.45 of storage counts as low; high for 1 us at 110 us, or at 0.55 of
+# storage, it does not
+test ipd-run {run high for 1 us in the window, or at 0.55 of storage, reads 0} -body {
+    lassign [run_deck ipd3 [quiet_circuit 40n 1 1 0.45] $ipd_bench] low
+    lassign [run_deck ipd4 [quiet_circuit 40n 1 1 "pwl(0 0 110u 0 110.01u 1 111u 1 111.01u 0)"] $ipd_bench] pulse
+    lassign [run_deck ipd5 [quiet_circuit 40n 1 1 0.55] $ipd_bench] high
+    list [dict get $low run_low] [dict get $pulse run_low] [dict get $high run_low]
+} -result {1.000000e+00 0.000000e+00 0.000000e+00}
+
+test ipd-short {a run that ends before the window reads 0} -body {
+    lassign [run_deck ipd6 [quiet_circuit 40n 1 1 0 60u] $ipd_bench] values
+    dict get $values run_low
+} -result 0.000000e+00
 
 test ipd-missing-supply {a circuit without vsup fails} -body {
     lassign [run_deck ipd2 "vother supply 0 1.8\nr1 supply 0 1meg\n.tran 100n 120u" $ipd_bench] values output

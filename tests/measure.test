@@ -12,16 +12,16 @@ source [file join $root tests bench_lib.tcl]
 #--- loop: turn-ons, delays and threshold ----------------------------------------
 # Side P turns on 25 ns after inp crosses storage and off 300 ns after it falls
 # back through it at 40 mV/us, so the threshold seen is -12 mV. Side N turns on
-# `pulses` times a cycle. The source gives 1 mA for 2 us, takes back 0.5 mA for
-# 0.2 us while side P is still on and 1 mA for 1 us once it is off, so the
-# reverse charge reads 5%.
-proc loop_circuit {pulses} {
+# as often in each cycle as `counts` says. The source gives 1 mA for 2 us, takes
+# back 0.5 mA for 0.2 us while side P is still on and 1 mA for 1 us once it is
+# off, so the reverse charge reads 5%. The bench counts cycles 1 to 6 of the 8.
+proc loop_circuit {counts} {
     set period 10e-6
     set source {}
     set gp {0 1.8}
     set gn {0 1.8}
     set inp {0 1.7}
-    for {set k 0} {$k < 6} {incr k} {
+    for {set k 0} {$k < 8} {incr k} {
         set t0 [expr {$k * $period}]
         lappend inp [expr {$t0 + 1e-6}] 1.7 [expr {$t0 + 1.1e-6}] 1.81 \
             [expr {$t0 + 3e-6}] 1.81 [expr {$t0 + 3.25e-6}] 1.80 [expr {$t0 + 4e-6}] 1.77 [expr {$t0 + 4.1e-6}] 1.7
@@ -29,7 +29,7 @@ proc loop_circuit {pulses} {
         set up [expr {$t0 + 1e-6 + 0.1e-6 * 0.1 / 0.11}]
         lappend gp [expr {$up + 25e-9}] 1.8 [expr {$up + 26e-9}] 0 \
             [expr {$t0 + 3.25e-6 + 300e-9}] 0 [expr {$t0 + 3.25e-6 + 301e-9}] 1.8
-        for {set p 0} {$p < $pulses} {incr p} {
+        for {set p 0} {$p < [lindex $counts $k]} {incr p} {
             set tn [expr {$t0 + 5.5e-6 + $p * 1.5e-6}]
             lappend gn $tn 1.8 [expr {$tn + 1e-9}] 0 [expr {$tn + 1e-6}] 0 [expr {$tn + 1.001e-6}] 1.8
         }
@@ -52,35 +52,40 @@ proc loop_circuit {pulses} {
         "vinn inn 0 0" \
         "vs srca 0 0" \
         "isrc srca 0 [pwl_of 0 $source]" \
-        ".tran 1n 50u 0 1n"] \n]
+        ".tran 1n {tstop} 0 1n"] \n]
 }
 
 set loop_bench [file join $root benches loop.sp]
 
-test loop-turnons {one turn-on a cycle on each side reads 1} -body {
-    lassign [run_deck loop1 [loop_circuit 1] $loop_bench] values
-    list [dict get $values turnons_p] [dict get $values turnons_n]
-} -result {1.000000e+00 1.000000e+00}
+test loop-turnons {one turn-on a cycle reads 1 in each of six cycles, side P then side N} -body {
+    lassign [run_deck loop1 [loop_circuit {1 1 1 1 1 1 1 1}] $loop_bench] values output
+    every $output turnons_per_cycle
+} -result [lrepeat 12 1.000000e+00]
 
-test loop-repeated {two turn-ons a cycle on side N read 2} -body {
-    lassign [run_deck loop2 [loop_circuit 2] $loop_bench] values
-    list [dict get $values turnons_p] [dict get $values turnons_n]
-} -result {1.000000e+00 2.000000e+00}
+test loop-per-cycle {side N firing 1, 1, 2, 0, 1, 1 times reads exactly that, cycle by cycle} -body {
+    lassign [run_deck loop2 [loop_circuit {2 1 1 2 0 1 1 0}] $loop_bench] values output
+    lrange [every $output turnons_per_cycle] 6 end
+} -result {1.000000e+00 1.000000e+00 2.000000e+00 0.000000e+00 1.000000e+00 1.000000e+00}
+
+test loop-window {turn-ons before the first and after the last counted cycle are not counted} -body {
+    lassign [run_deck loop6 [loop_circuit {3 1 1 1 1 1 1 3}] $loop_bench] values output
+    lsort -unique [every $output turnons_per_cycle]
+} -result 1.000000e+00
 
 test loop-delays {turn-on 25 ns, turn-off 300 ns, threshold -12 mV} -body {
-    lassign [run_deck loop3 [loop_circuit 1] $loop_bench] values
+    lassign [run_deck loop3 [loop_circuit {1 1 1 1 1 1 1 1}] $loop_bench] values
     list [near [dict get $values ton_ns] 25 2] [near [dict get $values toff_ns] 300 3] \
         [near [dict get $values vth_mv] -12 0.5]
 } -result {1 1 1}
 
 test loop-reverse {0.1 nC back while side P is on, against 2 nC forward, reads 5%} -body {
-    lassign [run_deck loop5 [loop_circuit 1] $loop_bench] values
+    lassign [run_deck loop5 [loop_circuit {1 1 1 1 1 1 1 1}] $loop_bench] values
     near [dict get $values qrev_pct] 5 0.05
 } -result 1
 
 test loop-missing-node {a circuit without the gate nodes fails} -body {
-    lassign [run_deck loop4 "vst vst 0 1.8\nvinp inp 0 1\nvinn inn 0 0\n.tran 1n 50u" $loop_bench] values output
-    list [dict exists $values turnons_p] [regexp -nocase {no such vector|error} $output]
+    lassign [run_deck loop4 "vst vst 0 1.8\nvinp inp 0 1\nvinn inn 0 0\n.tran 1n 70u" $loop_bench] values output
+    list [dict exists $values turnons_per_cycle] [regexp -nocase {no such vector|error} $output]
 } -result {0 1}
 
 #--- pce: power into the load over power into the rectifier ---------------------------

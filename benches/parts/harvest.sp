@@ -36,5 +36,11 @@ cen    en    0     1p
 ileak  en    0     10n
 
 *--- MCU inputs on the switched rail -----------------------------------------------
+* Each input has an ESD clamp to the MCU's rail, so an output held high while
+* the switch is open would power the rail through it. The clamp is the p+ to
+* n-well junction of a kit PMOS whose terminals all sit on the pin, 25 um2 in
+* all: the kit's pd2nw diode model stalled the macro's transient.
 xinpg  pg    0     0  vout  vout  pg_mcu   sky130_fd_sc_hd__inv_1
 xinrdy rdy   0     0  vout  vout  rdy_mcu  sky130_fd_sc_hd__inv_1
+xcpg   pg    pg    pg    vout  sky130_fd_pr__pfet_01v8  w=5  l=0.15  ad=12.5  as=12.5  pd=10  ps=10
+xcrdy  rdy   rdy   rdy   vout  sky130_fd_pr__pfet_01v8  w=5  l=0.15  ad=12.5  as=12.5  pd=10  ps=10
