@@ -15,7 +15,9 @@
 .param t4    = {t3 + thold}
 .param t5    = {t4 + tramp}
 .param tstop = {t5 + thold}
-.param tstep = {min(tramp, tfall) / 2000}
+* Steps of at least 10 ns: the fast ramp moves 7 mV in one, and the thresholds
+* are interpolated between steps.
+.param tstep = {max(min(tramp, tfall) / 2000, 10n)}
 
 *--- storage -------------------------------------------------------------------
 vsup   supply 0    pwl(0 0 {t1} {vdd} {t2} {vdd} {t3} 0.4 {t4} 0.4 {t5} {vdd})
