@@ -67,25 +67,25 @@ xmndb okd   vgn   gnd   gnd   sky130_fd_pr__nfet_01v8  w=0.743 l=8     ad=0.215 
 xcok  okd   gnd   sky130_fd_pr__cap_mim_m3_1  w=4  l=4
 
 *--- start-up ----------------------------------------------------------------
-* The injector feeds the NMOS diode rather than pulling vgp down, because a
-* kick on vgp turns the detector's PMOS on before vgn has moved and ends the
-* kick early.
-* At L 2 um the injector took 7.7 to 13.5 us to start the core at 1.0 V and
-* ss_cold. At L 0.5 um it started in 3 us, but a mismatch sample at ff_hot
-* locked up from 0.9 V storage: the kick held vgn so high that the detector
-* never saw MP1 win, and the core sat at 4 uA. L 1 um starts the core in
-* 5.0 us at 1.0 V and ss_cold, with no lock-up in 48 pgth and 192 biasstart
-* mismatch runs.
-* injector current: L 1 um
-xmsi  vgn   okb   vsi   vst   sky130_fd_pr__pfet_01v8  w=0.42  l=1     ad=0.122  as=0.122  pd=1.42  ps=1.42
+* Two kicks run while okd is low: the injector feeds the NMOS diode and the
+* pull-down drags vgp towards ground, because at 0.9 V and ss_cold the
+* injector alone slews the 0.5 pF of vgp too slowly. Held on together, the
+* kicks still leave okd at 0.97 of vst at every corner from 0.9 to 1.95 V, so
+* they cannot lock the core.
+* injector current: L 1 um, two units; a shorter unit locked the core
+xmsia vgn   okb   vsi   vst   sky130_fd_pr__pfet_01v8  w=0.42  l=1     ad=0.122  as=0.122  pd=1.42  ps=1.42
+xmsib vgn   okb   vsi   vst   sky130_fd_pr__pfet_01v8  w=0.42  l=1     ad=0.122  as=0.122  pd=1.42  ps=1.42
 * switch: on at run high
 xmss  vsi   runb  vst   vst   sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
-* switch: clears okd at run low, so a run step always fires the injector
+* switch: clears okd at run low, so a run step always fires the kicks
 xmsc  okd   runb  gnd   gnd   sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
-* The injector's gate is okd restored to logic levels. Taken from okd itself,
-* the gate sat at about 0.3 V after a 1 us storage ramp to 1.0 V at ss_cold,
-* where the detector's PMOS had pulled okd up while vgp lagged, and the kick
-* was too weak to start the core for 5 us.
+* switch: vgp pull-down, on while okn is high; L 0.18 um against leakage
+xmka  vgp   okn   vka   gnd   sky130_fd_pr__nfet_01v8  w=0.42  l=0.18  ad=0.122  as=0.122  pd=1.42  ps=1.42
+* The pull-down gives 0.5 uA at 0.9 V and ss_cold, and slews vgp within 1 us.
+* gm/ID 4.8, L 8 um, ID 740 nA: pull-down current at 0.9 V, gated by run
+xmkl  vka   run   gnd   gnd   sky130_fd_pr__nfet_01v8  w=0.42  l=8     ad=0.122  as=0.122  pd=1.42  ps=1.42
+* The injector's gate is okd restored to logic levels, so that a storage ramp
+* that lifts okd halfway cannot weaken the kick.
 * switch: inverter of okn, minimum size
 xmip  okb   okn   vst   vst   sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
 xmin  okb   okn   gnd   gnd   sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
@@ -96,8 +96,12 @@ xmop  vgp   run   vst   vst   sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=0.122 
 xmon  vgn   runb  gnd   gnd   sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
 
 *--- ok ----------------------------------------------------------------------
-* switch: logic inverter, minimum size; okn turns the outputs on at once
-xmbp  okn   okd   vst   vst   sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
+* A storage ramp couples okd to about a third of vst, where a minimum PMOS
+* lifts okn slowly at 0.9 V and ss_cold and the kicks start late. The wide
+* one cut the slowest start after a 1 us ramp there from 5.1 to 4.2 us.
+* switch: okd inverter, wide PMOS at L 0.18 um against leakage at ff_hot
+* (64 nA at L 0.15 um); okn turns the outputs on at once
+xmbp  okn   okd   vst   vst   sky130_fd_pr__pfet_01v8  w=1.5   l=0.18  ad=0.435  as=0.435  pd=3.58  ps=3.58
 xmbn  okn   okd   gnd   gnd   sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
 
 *--- ok delay ----------------------------------------------------------------

@@ -33,9 +33,10 @@ set pmos_small {
     xmop    pfet  0.42  0.15  vst   vgp    run
     xmrp    pfet  0.42  0.15  vst   runb   run
     xmss    pfet  0.42  0.15  vst   vsi    runb
-    xmsi    pfet  0.42  1     vsi   vgn    okb
+    xmsia   pfet  0.42  1     vsi   vgn    okb
+    xmsib   pfet  0.42  1     vsi   vgn    okb
     xmip    pfet  0.42  0.15  vst   okb    okn
-    xmbp    pfet  0.42  0.15  vst   okn    okd
+    xmbp    pfet  1.5   0.18  vst   okn    okd
     xmsp    pfet  0.42  0.15  opp   ibp    okn
     xmsn    pfet  0.42  0.15  opn   ibn    okn
     xmsm    pfet  0.42  0.15  opm   ibm    okn
@@ -51,13 +52,15 @@ set nmos_small {
     xmqd    nfet  0.42  0.15  gnd   okc    okn
     xmqn    nfet  0.42  2     gnd   okq    okc
     xmkn    nfet  0.42  0.15  gnd   ok     okq
+    xmkl    nfet  0.42  8     gnd   vka    run
+    xmka    nfet  0.42  0.18  vka   vgp    okn
 }
 
 #--- channel -----------------------------------------------------------------
 # Tracks from the top. The mirror row's nets come first, so that its
 # stubs stay short over the NMOS row; okd, the NMOS row's busiest shared net,
 # is the lowest of them.
-set tracks {opp opn opm vgn vgp okc okd vsi ibp ibn ibm run runb okn okb okq ok}
+set tracks {opp opn opm vgn vgp okc okd vsi ibp ibn ibm run runb okn okb okq ok vka}
 set ports  {vst 1 gnd 2 run 3 ibp 4 ibn 5 ibm 6 ok 7}
 set probes {vgp vgn okd okc okn vr}
 
@@ -446,6 +449,7 @@ foreach {name type w l left right gate} $nmos_small {
     for {set step 0} {$step < 80} {incr step} {
         set ox [expr {$x + 0.13 - $pick + $step * 0.25}]
         set part [list [list $right [expr {$ox + $gr}] $end N] [list $gate [expr {$ox + $pick}] $gy N]]
+        if {$left ne "gnd"} {lappend part [list $left [expr {$ox + $gl}] $end N]}
         set clash [bias_clash [concat $stubs $part] $track_y]
         if {$clash eq ""} break
     }
@@ -488,7 +492,11 @@ foreach {name type w l left right gate} $nmos_small {
     bias_place $cell $ox $oy
     lassign [dict get $g diff] dx1 dy1 dx2 dy2
     set sx [expr {$ox + [dict get $g left]}]
-    bias_rect metal1 [expr {$sx - 0.115}] [expr {$ring_floor + 0.1}] [expr {$sx + 0.115}] [expr {$oy + $dy1 + 0.1}]
+    if {$left eq "gnd"} {
+        bias_rect metal1 [expr {$sx - 0.115}] [expr {$ring_floor + 0.1}] [expr {$sx + 0.115}] [expr {$oy + $dy1 + 0.1}]
+    } else {
+        bias_via1 $sx $end
+    }
     bias_via1 [expr {$ox + [dict get $g right]}] $end
     set gy [expr {$oy + [dict get $g gate]}]
     bias_rect metal1 [expr {$ox + $pick - 0.13}] [expr {$gy - 0.115}] $ox [expr {$gy + 0.115}]
