@@ -67,17 +67,14 @@ xrin   runb run   gnd  gnd  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 ad=0.12  as=
 xtib   ib   runb  gnd  gnd  sky130_fd_pr__nfet_01v8  w=0.42  l=0.5  ad=0.12  as=0.12  pd=1.42  ps=1.42
 xtout  out  run   vst  vst  sky130_fd_pr__pfet_01v8  w=0.42  l=0.5  ad=0.12  as=0.12  pd=1.42  ps=1.42
 * ref stays at vst until act, not only until run, so that the input units see
-* no more than in - vst while out is held low. With ref free, the settled
-* mirror pulls it 0.4 to 0.8 V below vst and ten units at that drive beat any
-* hold device of reasonable size.
+* no more than in - vst while out is held low.
 * switch: L 0.15 um, holds ref against four sinks at 1.0 V and ss_cold
 xtref  ref  act   vst  vst  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
 
 *--- hold off until act ------------------------------------------------------
 * Between run and act, out is held low whatever the mirrors do, so that when
 * act rises no comparator still reports on from power-down, where out sat at
-* vst. In power-down out stays at vst, because the upper half is then two MOS
-* diodes and the input units would carry the source's current to ground.
+* vst.
 * switch: NOR of runb and act, minimum size
 xhp1   hp   runb  vst  vst  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
 xhp2   hold act   hp   vst  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
