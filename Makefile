@@ -16,7 +16,7 @@ MAGIC      ?= magic
 PYTHON_EXE ?= python3
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all build gmid rtl layout model pce test unit signoff clean powerloss plots crossings crossings-macro wakesweep model-params records
+.PHONY: all build gmid rtl layout model pce test unit signoff clean powerloss plots crossings crossings-macro wakesweep model-params records lightload dropoutsweep
 
 #--- main job --------------------------------------------------------------------
 all: build pce
@@ -128,6 +128,23 @@ wakesweep: build
 		grep -hE '^(phase|err_pct|vpd_drift_mv|vpd_v|pg_min_v|t_ens_us|crowbar_ma) = ' $$run/run.log \
 			>> doc/runs/wake_sweep.txt || exit 1; \
 	done
+
+# Storage's maximum under light loads at ff_hot and 2.1 V peak, kept in doc/runs.
+lightload: build
+	mkdir -p doc/runs
+	echo "# Written by make lightload: benches/lightload.sp at ff_hot, 2.1 V peak, drawn blocks extracted." > doc/runs/light_load.txt
+	echo "# Tree: $$(git describe --always --dirty 2>/dev/null)" >> doc/runs/light_load.txt
+	set -o pipefail; $(SIGNOFF) sim signoff/rattle.toml lightload --corner ff_hot --at vpk=2.1 \
+		--at rl=20k,50k,100k,200k $(SIMFLAGS) --out build/signoff/lightload | tee -a doc/runs/light_load.txt
+
+# Dropout and restore at 0.95 V, 0.85 V and 30 mV above the POR's falling
+# threshold (vlevel=0) at each corner, kept in doc/runs.
+dropoutsweep: build
+	mkdir -p doc/runs
+	echo "# Written by make dropoutsweep: benches/dropout.sp, 1.9 V peak, drawn blocks extracted; vlevel 0 is 30 mV above the POR's fall." > doc/runs/dropout_sweep.txt
+	echo "# Tree: $$(git describe --always --dirty 2>/dev/null)" >> doc/runs/dropout_sweep.txt
+	set -o pipefail; $(SIGNOFF) sim signoff/rattle.toml dropout --corner tt,ss_cold,ff_hot --at vpk=1.9 \
+		--at vlevel=0.95,0.85,0 $(SIMFLAGS) --out build/signoff/dropoutsweep | tee -a doc/runs/dropout_sweep.txt
 
 #--- model records -------------------------------------------------------------------
 # The model bench at tt gives the parameters; the logic bench reads them from

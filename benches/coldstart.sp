@@ -18,7 +18,7 @@ vcmd   cmd   0     1.8
 
 .control
 set num_threads=1
-save v(vst) v(pg) v(rdy) v(xdut.por_n) v(xdut.act) v(xdut.ok)
+save v(vst) v(pg) v(xdut.xctrl.ready) v(xdut.por_n) v(xdut.act) v(xdut.ok)
 * A run whose pg has risen has nothing more to show, so it stops there.
 stop when v(pg) > 1.0
 run
@@ -33,9 +33,10 @@ meas tran t_por   when pord=0 rise=1 td=$&t_live
 meas tran vpor_v  find v(vst) when pord=0 rise=1 td=$&t_live
 meas tran t_pg    when pgd=0  rise=1 td=$&t_por
 meas tran vpass_v find v(vst) when actd=0 rise=1 td=$&t_por
-* pg high before rdy, once the logic can hold a state. The run stops once pg
-* is over 1 V, so any such sample counts.
-let early    = (v(pg) gt half) and (v(rdy) lt half) and (v(vst) gt 0.6)
+* pg high before the counter's ready, once the logic can hold a state. The
+* rdy pin is gated by pg, so ready is read inside the logic. The run stops
+* once pg is over 1 V, so any such sample counts.
+let early    = (v(pg) gt half) and (v(xdut.xctrl.ready) lt half) and (v(vst) gt 0.6)
 let pg_early = vecmax(early)
 * act set before the bias reports ok. It counts only if it lasts 20 ns in all,
 * because the gate that makes act from ok switches a few ns either side of

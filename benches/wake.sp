@@ -43,9 +43,8 @@ xburst bl    bgate 0  0  sky130_fd_pr__nfet_01v8  w=10  l=0.15  ad=2.9  as=2.9  
 .control
 set num_threads=1
 * Release phases over a source period. A sweep sets its own list before this
-* block runs. Otherwise en is released at 0.125 of a period, the worst of the
-* eight phases of make wakesweep at all three corners; the spread there (0.18
-* to 0.23% at ss_cold) is small against the row, so one phase is run.
+* block runs. Otherwise en is released at the worst phase of the recorded
+* sweep (make wakesweep).
 if $?phases
   echo "release phases: $phases"
 else
@@ -61,6 +60,14 @@ foreach ph $phases
   let tstop = twake + 60u
 
   *--- storage levels, each the mean over one source period ------------------
+  * Every measure is preset to a failing value, so that one that finds nothing
+  * in this phase cannot carry the last phase's value.
+  let vact_v   = -1
+  let vpd_v    = -1
+  let vpd_pre  = 99
+  let vwake_v  = -1
+  let pg_min_v = -1
+  let t_ens    = -1
   let tact0 = tpd - period
   let tpd0  = twake - period
   let tpd1  = twake - 2 * period

@@ -123,14 +123,16 @@ closed V1, V2 and V4; their status is in section 8.
 =====  ================================================  ========  ================================================  ==========================================
 Id     Failing case                                      Severity  Suggested fix                                     Covered by
 =====  ================================================  ========  ================================================  ==========================================
-V1     By hand, at ss_cold and 1.9 V peak with ``en``    serious   Tie the comparator's output node to its off       Not yet: ``wake`` at one release phase
+V1     Worked through at ss_cold and 1.9 V peak, ``en``  serious   Tie the comparator's output node to its off       Not yet: ``wake`` at one release phase
        released at the worst source phase, the extra               state in power-down, so a slow sink fails safe,   reads 1.17% at ss_cold, 1.9 V; a sweep
        cycle leaves the period mean at 60 us about 4%              and return ``act`` to the first edge              of the release phase is not run
        short (8 + 5 + 20 + 29 = 62 us)
 V2     One cycle of wait is not shown to cover the       medium    A settling budget and row at ss_cold from 1.0 V   Not yet
        comparators' settling at ss_cold from 1.0 V                 storage, or the fail-safe tie of V1
        storage (5 to 9.6 us of slewing alone)
-V3     ``ok`` at 56% of final current, not 70%           low       Raise ``ok``'s threshold or restate the figure    Pending (bias-ok)
+V3     ``ok`` at 56% of final current, not 70%           low       Raise ``ok``'s threshold or restate the figure    Restated: the detector trips at 56%, ``ok``
+                                                                                                                     follows after the MIM delay; ``biasstart``:
+                                                                                                                     rows bias_ok_mm, bias_ok_low
 V4     A ``clk`` rise when ``rr_clkin`` powers up can    low       Hold ``ok_seen`` clear for one ``clk`` low phase  Not yet: no bench pulses ``en`` briefly
        set ``ok_seen``, so ``act`` can follow 7.5 us               after ``run`` rises
        after ``run`` at another phase than ``inp``
@@ -210,7 +212,63 @@ at most 54 ns), the extra capacitance, the threshold's shift while the mirrors s
 never earlier), the counter ignoring ``clk`` edges before ``ok``, a POR while active, and a
 wake-up chain of 35 to 46 us at ss_cold and 1.9 V peak.
 
-8  Status of the serious findings
+8  Review of the drawn core and the plan beyond the specification
+=================================================================
+
+The landing with the drawn core, the model, the logic's flow and the datasheet was read again:
+a clean-clone CI run, the netlists, benches, records, layout plot and datasheet. One reading
+audited the benches and documents for rows that could pass on a broken circuit, one read the
+design as at a design review, and a reviewer with only the specification and the revised plan
+worked the next steps through a behavioural model of the bridge. R10, R12, R14 and R16 concern
+the comparator whose threshold switches with its state, which is the next step; they are listed
+here and covered there.
+
+=====  ================================================  ========  ================================================  ==========================================
+Id     Failing case                                      Severity  Fix                                               Covered by
+=====  ================================================  ========  ================================================  ==========================================
+R1     ``diode_loop`` counted turn-ons over the whole    serious   Turn-ons counted in every source cycle, each      ``loop``: six ``turnons_per_cycle``
+       window: 1, 1, 2, 0, 1, 1 in six cycles read 1               cycle's count printed on both sides               values a side (row diode_loop); test
+                                                                                                                     loop-per-cycle in
+                                                                                                                     ``tests/measure.test``
+R2     ``iq_active`` passed with a dead macro (a bias    serious   The benches print the state over their window     ``iq``: rows iq_act_held, iq_ok_held;
+       that never starts leaves about 142 nA)                                                                        ``ipd``: rows ipd_run_low,
+                                                                                                                     ipd_run_low_fast; tests iq-dead and
+                                                                                                                     ipd-run
+R3     The dropout rows passed if the source was never   serious   The storage reached is printed against the        ``dropout``: row dropout_reach; test
+       stopped                                                     level asked                                       dropout-never
+R4     Recovery shown only from 0.9 V, with ``act`` set  serious   Storage drained by a switched bench sink and      ``dropout``: rows dropout_act,
+       below the blocks' 1.0 V floor                               restored 30 mV above the POR's falling            dropout_pg, dropout_storage,
+                                                                   threshold at the corner (a replica of rr_por in   dropout_crowbar; ``make dropoutsweep``
+                                                                   the bench gives it); 0.95 and 0.85 V in a         (``doc/runs/dropout_sweep.txt``)
+                                                                   recorded sweep
+R5     ``rdy`` powered an unpowered MCU through its      serious   The ``rdy`` pin is ``rdy & pg``; the benches'     ``dropout``: row dropout_dead_rail;
+       input clamp in a dropout                                    MCU inputs have a clamp junction to ``vout``      Icarus sequence (``rdy falls with pg``)
+R6     Bias start-up had no mismatch row                 medium    Own rows over 8 samples from 0.9 V and 1.14 V     ``biasstart``: rows bias_start_mm,
+                                                                   storage with ``run`` stepped                      bias_ib_mm, bias_ok_mm
+R7     The pull-up window had no mismatch run            medium    8 samples on the pull-up and on the POR's         ``enin``: row enin_pullup_mm;
+                                                                   reference                                         ``por``: row por_ref
+R8     The wake sweep and the whole-macro crossings      medium    Both rerun on the current tree, every measure     ``make wakesweep``
+       predated blocks of the wake-up path                         preset in each phase                              (``doc/runs/wake_sweep.txt``); ``make
+                                                                                                                     crossings-macro``
+R9     Storage passes 1.95 V at light load               minor     Storage's maximum printed at 200 kohm             ``make lightload``
+                                                                                                                     (``doc/runs/light_load.txt``)
+R10    The substrate PNP under the bridge PMOS has no    medium    Rings around the bridge halves                    Next step: core layout
+       collector
+R11    The model's fixed parameters were described as    minor     Each fixed parameter named in the datasheet with  Datasheet, section 11
+       measured                                                    its reason
+R12    A raised turn-off threshold opens the switch      critical  On-state threshold only after ``in - vst`` has    Next step: ``loop``
+       right after it turns on                                     risen above it
+R13    A floor on ``act`` has no window                  serious   No floor; comparators fail-safe with ``act`` set  ``dropout``: rows dropout_act,
+                                                                   down to the POR's falling threshold               dropout_crowbar
+R14    The lag's worth of threshold exceeds the peak of  serious   On-state threshold about +3 mV                    Next step: ``loop``, ``core``
+       ``in - vst``
+R15    The CI budget could not close with the new        medium    A CPU table per bench; sweeps as recorded make    ``doc/runs/ci_cpu.txt``
+       measures                                                    targets; the POR bench's step coarsened
+R16    At 10 kHz, 10 nF cannot hold storage near         medium    10 kHz runs use 100 nF                            Next step: ``loop`` at 10 kHz
+       active
+=====  ================================================  ========  ================================================  ==========================================
+
+9  Status of the serious findings
 =================================
 
 The figures below are from the sign-off run of a clean clone of commit 5ea605b (``.ci/run``),

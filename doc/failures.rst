@@ -27,8 +27,9 @@ rr_bias            Start-up 9.8 us                         The kick on the PMOS 
 rr_bias            Lock-up at 1.0 V, ss_cold, 2.6 uA       Strong injector drove MN1 into triode   Injector at L 2 um, about 50 nA
 rr_bias            2 of 16 samples stuck at 2.6 to 3.6 uA  PMOS copies mismatched 8 to 10%         gm/ID 18 PMOS, L 8 um NMOS, two
                                                                                                    detector copies at 0.7
-rr_bias            ``ok`` at 56% of final current, not     A 0.8 ratio left too little margin      Open. ``ok`` is held at 56%
-                   70%                                     for mismatch
+rr_bias            ``ok`` at 56% of final current, not     A 0.8 ratio left too little margin      The detector trips at 56% by design,
+                   70%                                     for mismatch                            and ``ok`` follows only after the MIM
+                                                                                                   delay (rows bias_ok_mm, bias_ok_low)
 rr_pgmon           ``pgr`` rose at 0.91 V in 5 of 16       Threshold node floated while the bias   Bias outputs off until ``ok``, 25 fF
                    samples                                 was near zero                           MIM and a leaker on the node
 rr_por             Start-up lock at ss_cold, 5 uA          Start-up check device took the          Check device moved onto the reference
@@ -89,6 +90,26 @@ rr_ctrl            Yosys turned the reset latch into a     ``always_latch`` with
                    plain latch whose gate and data carry   a plain latch with logic around it      placed in the RTL
                    the reset, so POR release races the
                    gate closing
+rr_bias            Start 20 to 25 us from 0.9 V storage    MN1 slewed the 0.5 pF of vgp with the   A vgp pull-down on okn beside a second
+                   at ss_cold, over 30 us on the           injector's 15 nA                        injector unit: 3.4 to 4.7 us over 8
+                   extracted block                                                                 samples
+rr_bias            A switch from vgp to vgn locked the     The two nodes met with okd low,         Dropped
+                   core at every corner at 0.9 V           drawing 0.5 to 0.9 uA with no output
+rr_bias            The pull-down paired with one on okd    The vgp limiter fell into triode as     Dropped
+                   locked at 0.9 V (ss_cold, tt)           vgp neared ground, the okd one did not
+rr_bias            With an injector at L 0.5 um, 2 of 8    That injector alone leaves okd at 0.38  Two units at L 1 um, which leave okd
+                   ss_cold samples stuck with okd at 0.5   of storage                              at 0.66 of storage
+                   V
+rr_bias            Start 5.8 us after a 1 us ramp          A long pull-down gate put 55 fF on okn  Short switch on okn, limiter gated by
+                                                                                                   run
+rr_bias            Start 5.1 us after a ramp to 0.9 V at   The ramp coupled okd to a third of      okn's PMOS at W 1.5 um
+                   ss_cold                                 storage and a minimum PMOS lifted okn
+                                                           slowly
+rr_bias            Block current 0.83 uA at ff_hot, 1.95   Leakage of the wider PMOS at L 0.15 um  L 0.18 um: 0.77 uA
+                   V
+rr_ctrl            rdy stayed high after pg had opened     rdy was the wake-up counter's state     The rdy pin is ready and pg; row
+                   the switch in a dropout, and fed the    alone                                   dropout_dead_rail
+                   MCU's rail through its input clamp
 =================  ======================================  ======================================  ======================================
 
 2  Layout
@@ -112,6 +133,23 @@ rr_cmp             Metal2 slot and via2 spacing at the     A paired via2 left a 
 rr_core            Via2 spacing and metal3 area errors     Paired via2 on the gate drives 0.3 um   Pairs stacked along the track 0.5 um
                    at the channel and the supply stacks    apart, and 0.4 um metal3 pads under     apart, 0.5 um metal3 pads
                                                            via3
+rr_bias            Devices with stubs 0.44 um apart        A test of 0.44 or more failed on        Threshold 0.42 um; via pads stay 0.14
+                   rejected by the placement's clash       floating-point round-off                um apart
+                   search
+rr_bias            Magic LU.3, p-diffusion over 15 um      The vst wells had one tap bar, above    A tap bar in every vst well, 14.1 um
+                   from an n-tap                           the vr wells                            at worst
+rr_bias            capm.11 and capm.2b at okc's via3       The pad sat 0.6 um from the MIM's       Moved 1.6 um away
+                                                           bottom plate
+rr_bias            LVS left run, ibp, ibn, ibm and ok      Port tracks were laid from an unsorted  List sorted after the edge point is
+                   open                                    list                                    added
+rr_pgmon           capm.11 at the capacitor's top-plate    The via stack was 0.87 um from the      Stack moved 4.2 um from the centre
+                   stack                                   plate
+rr_pgmon           LU.2, n-diffusion over 15 um from a     The guard ring was the only p-tap       p+ tap bar at gnd under the NMOS
+                   p-tap
+rr_pgmon           Extracted hysteresis 6 mV wide          Tracks ordered by first use put d       Explicit track order, d and tap
+                                                           beside dn, 12 fF                        between quiet nets
+rr_pgmon           Rising threshold 37 mV higher at        The drawn units fall into other model   Accepted: 82 mV of margin at worst
+                   ss_cold than the schematic              size bins
 =================  ======================================  ======================================  ======================================
 
 3  Simulation
@@ -143,6 +181,17 @@ biasstart          Start-up read 30 us at ss_cold          Trapezoidal ringing o
 pgth               Hysteresis read 25 mV high              Comparator lag at 2 mV/us               25 fF node, 1 mV/us sweep
 lsw                Leakage read 21 nA                      Current step stayed on after the        Step ends first
                                                            switch opened
+harvest            Whole-macro transients stopped at 21    The kit's pd2nw diode model on the MCU  The clamp is the p+ to n-well junction
+                   us and 41 us (tt) with a time step too  input clamps                            of a kit PMOS with all its terminals
+                   small                                                                           on the pin
+dropout            The POR replica had not fallen at 0.6   At 40 mV/us its nA reference could not  Replica ramp at 7 mV/us, the POR
+                   V                                       follow the fall                         bench's fast ramp
+dropout            pg was not high at a fixed drop time,   Cold start from near-active storage     The source stops 30 us after pg rises,
+                   so the dropout opened nothing           took longer than planned                and not before the replica is done
+dropout            A run whose storage never fell lost     A resume after the transient has ended  Every resume is skipped once the
+                   every figure                            starts a new run                        transient has ended
+por                54 s of CPU a run at the fast ramp      A 1.25 ns step over the whole 267 us    Steps of at least 10 ns: 7 s,
+                                                           run                                     thresholds within 0.3 mV
 =================  ======================================  ======================================  ======================================
 
 5  Model, logic and flow
@@ -166,15 +215,15 @@ Model extraction   Comparator thresholds split by 0.6 mV   The comparator's dela
                                                            sweep                                   agree within 0.01 mV
 Model extraction   Planted slow ``ok``: switch bench gave  The switch and comparator benches took  ``act`` rises at a fixed 12 us after
                    no figure, model bench failed           ``act`` from ``ok``                     ``run`` in those two benches
-Model record       1 and 3 kHz, 10 nF: storage follows     The comparators open only at -13 mV,    Open, listed in pending. The macro
-                   the source down each half-cycle, and    0.6 mA of reverse current through the   holds from 10 kHz. A one-off run of
-                   ``pg`` drops every cycle                switch at 1.8 V, while 10 nF follows a  the pce deck on the extracted core at
-                                                           1 kHz source's fall with 130 uA or      3 kHz, tt, 700 us, no load yet, shows
-                                                           less                                    the same: storage 1.97 to 1.36 V
+Model record       1 and 3 kHz, 10 nF: storage follows     The comparators open only at -13 mV,    Open, listed in pending. No
+                   the source down each half-cycle, and    0.6 mA of reverse current through the   transistor run at these frequencies is
+                   ``pg`` drops every cycle                switch at 1.8 V, while 10 nF follows a  kept, so the model's record alone
+                                                           1 kHz source's fall with 130 uA or      shows it
+                                                           less
 Model              At 3 kHz the model's storage fell to    Switch resistance and threshold were    Switch and comparator benches also run
-                   0.8 V, the transistors' to 1.36 V       taken at 1.8 V only; at 1.37 V the      at 1.4 V storage, and the model
+                   0.8 V                                   taken at 1.8 V only; at 1.37 V the      at 1.4 V storage, and the model
                                                            transistors open at -9.4 mV, not -13    follows a line through both; now
-                                                                                                   1.46 V against 1.36 V
+                                                                                                   1.46 V
 Logic bench        ``mon`` fell with ``rdy`` in every      The kit's functional models give the    The bench checks that ``mon`` never
                    logic simulation                        delay cells no delay                    falls before ``rdy``; the delay is
                                                                                                    seen only in the transistor benches

@@ -293,74 +293,114 @@ test enpulse-missing-node {a circuit without rdy fails} -body {
     list [dict exists $values rdy_back] [spice_error $output]
 } -result {0 1}
 
-#--- dropout: restore time, recovery and crowbar -------------------------------------
-# A 1 S clamp holds storage at 1.74 V while the source runs. With the source
-# stopped, 84 uA drains the 10 nF to the bench's 0.9 V in 100 us. Side P is on
-# at 52.5 us, before the restore, drawing 5 mA with inp low, and at 252.5 us,
-# after it, drawing 2 mA, with inp low only for a crowbar. The run is to stop
-# 150 us after the restore, at 350 us.
-proc dropout_circuit {pg crowbar} {
+#--- dropout: level reached, recovery, dead rail and crowbar ---------------------------
+# A 1 S clamp holds storage at 1.74 V while the source runs, and at `after` V
+# from 120 us on. The replica's POR falls at 36.25 us, where its storage is at
+# 0.75 V, so the restore is asked at 0.78 V. pg rises at 40 us, but the source
+# stops only once the replica's ramp has ended, at 92.3 us, and the bench's
+# 400 uA sink drains the 10 nF at 40 mV/us, so the restore comes 24 us later.
+# pg falls at 100 us and is back from 170 us. Side P is on at 52.5 us, before
+# the drop, drawing 5 mA with inp low, and at 152.5 us, after the restore,
+# drawing 2 mA, with inp low only for a crowbar. `rail` V stands on vout from
+# 105 to 110 us while pg is low.
+proc dropout_circuit {args} {
+    set options [dict merge {after 1.74 crowbar 0 rail 0 hold 0} $args]
     set before {52.5e-6 53.5e-6}
-    set after  {252.5e-6 253.5e-6}
-    set gp   [list [list {*}$before 0] [list {*}$after 0]]
-    set load [list [list {*}$before 5e-3] [list {*}$after 2e-3]]
+    set later  {152.5e-6 153.5e-6}
+    set gp   [list [list {*}$before 0] [list {*}$later 0]]
+    set load [list [list {*}$before 5e-3] [list {*}$later 2e-3]]
     set low  [list [list {*}$before 0]]
-    if {$crowbar} {
-        lappend low [list {*}$after 0]
+    if {[dict get $options crowbar]} {
+        lappend low [list {*}$later 0]
     }
+    # hold 1 keeps the clamp on whatever the source does: storage never drops
+    set on [expr {[dict get $options hold] ? 1 : "min(1, 10 * abs(v(srca)))"}]
+    set after [dict get $options after]
+    set rail [dict get $options rail]
     return [join [list \
         ".subckt fake_core" \
         "vgp gp 0 [pwl_of 1.8 $gp]" \
         "vgn gn 0 1.8" \
         ".ends" \
         ".subckt fake_top" \
-        "vact act 0 1.8" \
+        "vact act 0 1.74" \
         "xcore fake_core" \
         ".ends" \
         "xdut fake_top" \
         "vs srca 0 sin(0 {vpk} {freq})" \
-        "bclamp 0 vcap i = (1.74 - v(vcap)) * min(1, 10 * abs(v(srca)))" \
+        "bclamp 0 vcap i = ((time < 120u ? 1.74 : $after) - v(vcap)) * $on" \
         "cst vcap 0 10n ic=1.74" \
         "vist vcap vst 0" \
-        "iload vst 0 [pwl_of 84u $load]" \
-        "bpg pg 0 v = $pg" \
-        "vrdy rdy 0 1.8" \
+        "iload vst 0 [pwl_of 0 $load]" \
+        "vsink sink 0 dc 0" \
+        "bsink vst 0 i = 400u * v(sink)" \
+        "bpg pg 0 v = (time > 40u && (time < 100u || time > 170u)) ? v(vst) : 0" \
+        "bvout vout 0 v = (time > 105u && time < 110u) ? $rail : v(pg)" \
+        "vrdy rdy 0 0" \
         "vinp inp 0 [pwl_of 1.8 $low]" \
         "vinn inn 0 1.8" \
-        ".tran 10n 2m 0 10n uic"] \n]
+        "vrep vrp 0 pwl(0 0 2.5u 1.4 20u 1.4 45u 0.4)" \
+        "bporr porr 0 v = time < 36.25u ? v(vrp) : 0" \
+        ".tran 10n 600u 0 10n uic"] \n]
 }
 
 set dropout_bench [file join $root benches dropout.sp]
 
-test dropout-known {restored 100 us after the drop, pg back from 300 to 400 us read at 350 us, no crowbar} -body {
-    lassign [run_deck dropout1 [dropout_circuit {time < 100u || (time > 300u && time < 400u) ? v(vst) : 0} 0] $dropout_bench] values
-    list [near [dict get $values restore_us] 100 0.5] [near [dict get $values pg_back] 1 0.001] \
+test dropout-known {restore at the replica's fall plus 30 mV, 24 us after the drop, everything back} -body {
+    lassign [run_deck dropout1 [dropout_circuit] $dropout_bench] values
+    list [near [dict get $values vfall_v] 0.75 0.002] [near [dict get $values vback_v] 0.78 0.002] \
+        [expr {[dict get $values reach_err_mv] < 1}] [near [dict get $values restore_us] 24 0.3] \
+        [near [dict get $values storage_err_pct] 0 0.01] [near [dict get $values pg_back] 1 0.001] \
+        [near [dict get $values act_back] 1 0.001] [dict get $values vout_dead_v] \
         [dict get $values crowbar_ma]
-} -result {1 1 0.000000e+00}
+} -result {1 1 1 1 1 1 1 0.000000e+00 0.000000e+00}
 
-test dropout-crowbar {pg lost for good reads 0, and a crowbar after the restore its current} -body {
-    lassign [run_deck dropout2 [dropout_circuit {time < 100u ? v(vst) : 0} 1] $dropout_bench] values
-    list [dict get $values pg_back] [near [dict get $values crowbar_ma] 2 0.001]
-} -result {0.000000e+00 1}
+test dropout-short {storage back 40 mV low reads 2.3%, and 0.3 V on the dead rail reads 0.3} -body {
+    lassign [run_deck dropout2 [dropout_circuit after 1.70 rail 0.3] $dropout_bench] values
+    list [near [dict get $values storage_err_pct] 2.299 0.01] [near [dict get $values vout_dead_v] 0.3 0.001]
+} -result {1 1}
 
-test dropout-missing-source {a circuit whose source is not named vs fails} -body {
-    set other [string map {"vs srca 0" "vsource srca 0"} [dropout_circuit {v(vst)} 0]]
-    lassign [run_deck dropout3 $other $dropout_bench] values output
-    list [dict exists $values restore_us] [spice_error $output]
+test dropout-crowbar {a switch on with its side low after the restore reads its current} -body {
+    lassign [run_deck dropout3 [dropout_circuit crowbar 1] $dropout_bench] values
+    near [dict get $values crowbar_ma] 2 0.001
+} -result 1
+
+test dropout-never {storage that never drops reads the distance from the level asked} -body {
+    lassign [run_deck dropout4 [dropout_circuit hold 1] $dropout_bench] values
+    expr {[dict get $values reach_err_mv] > 900}
+} -result 1
+
+test dropout-level {a level asked for is used in place of the replica's} -body {
+    set in [open $dropout_bench]
+    set text [regsub -line {^\.param vlevel .*$} [read $in] ".param vlevel = 0.95"]
+    set text [regsub -line {^\.include .*$} $text ""]
+    close $in
+    set bench [makeFile $text dropout_level.sp]
+    lassign [run_deck dropout5 [dropout_circuit] $bench] values
+    list [near [dict get $values vback_v] 0.95 0.001] [near [dict get $values restore_us] 19.75 0.3]
+} -result {1 1}
+
+test dropout-missing-replica {a circuit without the POR replica fails} -body {
+    set bare [regsub -line {^bporr .*$} [dropout_circuit] ""]
+    lassign [run_deck dropout6 $bare $dropout_bench] values output
+    list [dict exists $values vback_v] [spice_error $output]
 } -result {0 1}
 
 #--- coldstart: POR and power-good times ---------------------------------------------
 # Storage ramps to 1.8 V in 100 us; the POR releases at 50 us (0.9 V), act at
 # 60 us, pg at 120 us with rdy just before it.
 set cold_circuit [join {
+    ".subckt fake_ctrl"
+    "vready ready 0 pwl(0 0 119u 0 119.01u 1.8)"
+    ".ends"
     ".subckt fake_top"
     "vpor por_n 0 pwl(0 0 50u 0 50.01u 1.8)"
     "vact act 0 pwl(0 0 60u 0 60.01u 1.8)"
     "vok ok 0 pwl(0 0 55u 0 55.01u 1.8)"
+    "xctrl fake_ctrl"
     ".ends"
     "xdut fake_top"
     "vst vst 0 pwl(0 0 100u 1.8)"
-    "vrdy rdy 0 pwl(0 0 119u 0 119.01u 1.8)"
     "vpg pg 0 pwl(0 0 120u 0 120.01u 1.8)"
     ".tran 100n 140u 0 100n"
 } \n]
@@ -372,7 +412,7 @@ test coldstart-known {POR at 50 us and 0.9 V, pg at 120 us, no early flags} -bod
         [near [dict get $values t_pg_us] 120 0.1] [dict get $values pg_early] [dict get $values act_early]
 } -result {1 1 1 0.000000e+00 0.000000e+00}
 
-test coldstart-early {pg high before rdy and act before ok are flagged} -body {
+test coldstart-early {pg high before ready and act before ok are flagged} -body {
     set early [string map {"119u 0 119.01u 1.8" "130u 0 130.01u 1.8" "55u 0 55.01u 1.8" "65u 0 65.01u 1.8"} $cold_circuit]
     lassign [run_deck cold2 $early $cold_bench] values
     list [dict get $values pg_early] [dict get $values act_early]
