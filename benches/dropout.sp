@@ -126,13 +126,15 @@ let act_back = v(xdut.act)[n - 1] / v(vst)[n - 1]
 let pg_back  = v(pg)[n - 1] / v(vst)[n - 1]
 
 *--- MCU rail while pg is low ----------------------------------------------------------
-* pg must fall in the drain. From 2 us after its fall until it rises again the
-* rail is off, and only an output driving an MCU input's clamp can hold it up.
+* pg must fall in the drain. From 2 us after its fall, and while pg stays
+* under a tenth of storage, the switch is off and only an output driving an
+* MCU input's clamp can hold the rail up. The switch's driver turns it on as
+* pg passes about half of storage, so the rising edge is left out.
 let half = 0.5 * v(vst)
 let pgd  = v(pg) - half
 meas tran t_pgfall when pgd=0 fall=1 td=$&tdrop
 let t_rail = t_pgfall + 2u
-let pglow  = (time ge t_rail) and (v(pg) lt half)
+let pglow  = (time ge t_rail) and (v(pg) lt 0.1 * v(vst))
 let vout_dead_v = vecmax(v(vout) * pglow)
 
 *--- crowbar after the restore -----------------------------------------------------------

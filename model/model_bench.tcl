@@ -11,11 +11,23 @@ set dir [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : [file join $
 file mkdir $dir
 set started {}
 
+# With the argument params the bench stops once the parameters are printed,
+# so that a row on a parameter does not wait for the transistor runs.
+set params_only [expr {[lindex $argv 0] eq "params"}]
+
 if {[catch {
 
     #--- the transistor runs go on in the background ---------------------------
     # PCE at 100 kHz, 2.0 V peak, and one wake-up record, on the extracted core.
     set conditions {vpk 2.0}
+    if {$params_only} {
+        set params [decks::parameters $dir]
+        dict set params v_ref $env(SIGNOFF_VDD)
+        foreach {name unit scale} $model::printed {
+            puts [format "%-14s = %.6g" ${name}_$unit [expr {[dict get $params $name] * $scale}]]
+        }
+        exit 0
+    }
     set wake_names {vpd_v vwake_v}
     set pce_run [decks::start_run [file join $dir pce_transistor] \
         [file join $root benches pce.sp] pce_pct $conditions]
