@@ -15,6 +15,7 @@
 .csparam period = {period}
 .csparam tpd    = {tpd}
 .csparam tpdlen = {tpdlen}
+.csparam given  = {phase}
 
 .include parts/harvest.sp
 
@@ -42,13 +43,13 @@ xburst bl    bgate 0  0  sky130_fd_pr__nfet_01v8  w=10  l=0.15  ad=2.9  as=2.9  
 
 .control
 set num_threads=1
-* Release phases over a source period. A sweep sets its own list before this
-* block runs. Otherwise en is released at the worst phase of the recorded
-* sweep (make wakesweep).
+* en is released at the phase of the source period that the deck is given:
+* the worst of the recorded sweep (make wakesweep) unless a run sets another.
+* A list in phases runs each in turn.
 if $?phases
   echo "release phases: $phases"
 else
-  set phases = ( 0.125 )
+  set phases = ( $&given )
 end
 
 foreach ph $phases

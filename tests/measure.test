@@ -218,8 +218,26 @@ test wake-crowbar {side P on with inp low after the release reads its 2 mA} -bod
     list [near [dict get $values crowbar_ma] 2 0.001] [near [dict get $values vpd_drift_mv] 0 0.001]
 } -result {1 1}
 
-test wake-phases {the sweep prints a row for each of its eight phases, each read at its own release} -body {
-    lassign [run_deck wake5 $wake_circuit [file join $root benches wakesweep.sp]] values output
+# A list in phases, set ahead of the bench's own block, runs each phase in turn.
+proc wake_variant {name head params} {
+    global wake_bench
+    set in [open $wake_bench]
+    set text [read $in]
+    close $in
+    foreach {param value} $params {
+        set text [regsub -line "^\\.param $param .*\$" $text ".param $param = $value"]
+    }
+    return [makeFile "$head\n[regsub -line {^\.include .*$} $text {}]" $name]
+}
+
+test wake-given {a run given phase 0.5 releases en half a period later than at 0} -body {
+    lassign [run_deck wake7 $wake_circuit [wake_variant wake_half.sp "" {phase 0.5}]] values output
+    list [every $output phase] [near [dict get $values t_ens_us] 7.0 0.05]
+} -result {5.000000e-01 1}
+
+test wake-phases {a list of eight phases prints a row for each, each read at its own release} -body {
+    set head ".control\nset phases = ( 0 0.125 0.25 0.375 0.5 0.625 0.75 0.875 )\n.endc"
+    lassign [run_deck wake5 $wake_circuit [wake_variant wake_list.sp $head {}]] values output
     list [every $output phase] [lsort -unique [lmap value [every $output t_ens_us] {near $value 7.0 0.05}]] \
         [lsort -unique [lmap value [every $output err_pct] {near $value 1.0 0.01}]]
 } -result {{0.000000e+00 1.250000e-01 2.500000e-01 3.750000e-01 5.000000e-01 6.250000e-01 7.500000e-01 8.750000e-01} 1 1}
