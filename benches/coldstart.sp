@@ -44,10 +44,11 @@ let pg_early = vecmax(early)
 let actearly = (v(xdut.act) gt half) and (v(xdut.ok) lt half) and (v(vst) gt 0.6)
 let tlast    = time[length(time) - 1]
 meas tran act_early_s integ actearly from=0 to=$&tlast
-let act_early = act_early_s gt 20n
+let act_early    = act_early_s gt 20n
+let act_early_ns = act_early_s * 1e9
 let t_pg_us  = t_pg * 1e6
 let t_por_us = t_por * 1e6
-print t_pg_us t_por_us pg_early act_early
+print t_pg_us t_por_us pg_early act_early act_early_ns
 .endc
 
 .end

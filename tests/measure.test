@@ -427,14 +427,15 @@ set cold_bench [file join $root benches coldstart.sp]
 test coldstart-known {POR at 50 us and 0.9 V, pg at 120 us, no early flags} -body {
     lassign [run_deck cold1 $cold_circuit $cold_bench] values
     list [near [dict get $values t_por_us] 50 0.1] [near [dict get $values vpor_v] 0.9 0.01] \
-        [near [dict get $values t_pg_us] 120 0.1] [dict get $values pg_early] [dict get $values act_early]
-} -result {1 1 1 0.000000e+00 0.000000e+00}
+        [near [dict get $values t_pg_us] 120 0.1] [dict get $values pg_early] [dict get $values act_early] \
+        [dict get $values act_early_ns]
+} -result {1 1 1 0.000000e+00 0.000000e+00 0.000000e+00}
 
-test coldstart-early {pg high before ready and act before ok are flagged} -body {
+test coldstart-early {pg high before ready and act 5 us before ok are flagged, the overlap read in ns} -body {
     set early [string map {"119u 0 119.01u 1.8" "130u 0 130.01u 1.8" "55u 0 55.01u 1.8" "65u 0 65.01u 1.8"} $cold_circuit]
     lassign [run_deck cold2 $early $cold_bench] values
-    list [dict get $values pg_early] [dict get $values act_early]
-} -result {1.000000e+00 1.000000e+00}
+    list [dict get $values pg_early] [dict get $values act_early] [near [dict get $values act_early_ns] 5000 20]
+} -result {1.000000e+00 1.000000e+00 1}
 
 test measurement-garbled {a bench with no .control block fails} -body {
     set bad [makeFile "* no measurement\nr1 a 0 1k\n.end" garbled.sp]
