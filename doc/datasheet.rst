@@ -67,19 +67,20 @@ gnd       supply     Ground and substrate.
 vout      output     MCU rail behind the PMOS load switch.
 en        input      Enable, pulled up from storage with a Schmitt input. Low is power-down.
 pg        output     Power-good. It is frozen from power-down until a wake-up completes.
-rdy       output     The wake-up has completed and ``pg`` follows the monitor.
+rdy       output     The wake-up has completed, ``pg`` follows the monitor and is high.
 ========  =========  ==========================================================================
 
 4  Operating conditions
 =======================
 
-The macro is specified and verified under the conditions below.
+The macro is specified under the conditions below. The rows that it still misses there are
+listed in section 13.
 
 =================================  ======================  =====================================
 Parameter                          Range                   Note
 =================================  ======================  =====================================
 Source amplitude                   1.9 to 2.1 V peak       Differential, floating, through 200 ohm
-Source frequency                   100 kHz                 The model holds from 10 kHz (section 8)
+Source frequency                   100 kHz                 Transistor runs at 100 kHz only (section 7)
 Storage capacitor                  10 nF
 Storage voltage                    1.6 to 1.95 V           In operation
 Temperature                        0 to 70 C
@@ -146,19 +147,21 @@ Signal       Behaviour
 run          ``en`` and ``por_n``. Turns on the comparators' bias path and the clock input.
 act          ``run`` and ``ok``. Releases the comparators; cleared at once by ``run`` or ``ok``
              falling, which returns both PMOS gates to storage.
-rdy          Set at the fourth ``clk`` rising edge after ``act``; cleared with ``act``.
-pg           Kit latch: reset by ``por_n`` low, transparent while ``rdy`` is high, held
+ready        Set at the fourth ``clk`` rising edge after ``act``; cleared with ``act``.
+pg           Kit latch: reset by ``por_n`` low, transparent while ``ready`` is high, held
              otherwise.
-mon          ``run`` or ``rdy`` through two kit delay cells. Turns on the bias and the monitor
-             and outlasts ``rdy``, so that the latch closes before ``pgr`` can fall.
+rdy          ``ready`` and ``pg``, so that the pin falls with ``pg`` and never drives an MCU
+             input while the MCU's rail is off.
+mon          ``run`` or ``ready`` through two kit delay cells. Turns on the bias and the monitor
+             and outlasts ``ready``, so that the latch closes before ``pgr`` can fall.
 ===========  ================================================================================
 
 In a cold start storage first charges through the MOS diodes of the upper half. The POR
 releases ``por_n``, the enable input releases ``ens`` once its pull-up has charged the pin,
 the bias raises ``ok``, and ``act`` follows. The comparators then run the active diodes, and
-four source cycles later ``rdy`` opens the power-good latch, which closes the load switch when
+four source cycles later ``ready`` opens the power-good latch, which closes the load switch when
 storage is above the monitor's rising threshold. Power-down (``en`` low) clears ``run`` and
-``act`` at once; ``rdy`` falls, the latch holds ``pg`` and the switch, and ``mon`` then turns the
+``act`` at once; ``ready`` falls, the latch holds ``pg`` and the switch, and ``mon`` then turns the
 bias and monitor off. Storage settles at the level that the MOS diodes keep against the load. A
 wake-up repeats the start from ``en``'s release.
 
@@ -176,7 +179,8 @@ wake-up at 300 us, at 2.0 V peak and 100 kHz with the 20 kohm load.
   most 1 pF and 10 nA of leakage. A pad with a clamp to an unpowered rail holds ``en`` below
   the Schmitt threshold, and the macro then never leaves power-down (not modelled in any
   bench).
-- ``pg`` and ``rdy`` may each drive 1 pF, an MCU input on ``vout``.
+- ``pg`` and ``rdy`` may each drive 1 pF, an MCU input on ``vout`` with a clamp to that rail.
+  Both are low whenever the switch is open, so neither feeds the rail through the clamp.
 - With no input, a wake-up does not complete. ``rdy`` stays low and ``pg`` stays frozen until
   the input returns or storage falls below the POR's falling threshold, which clears ``pg``.
 - A source that stops while the macro is active lets storage fall through the load. Below
@@ -293,7 +297,7 @@ model also has the quiescent currents of the active and power-down states, ``ok`
 thresholds (each a bistable ``ddt`` state), the enable pull-up and the load switch.
 
 The ``model`` bench (``model/model_bench.tcl``) takes every parameter at its corner from block
-benches run through the corner's models and netlists (``model/extract.tcl``, tested in
+benches run through the corner's models and netlists (``model/decks.tcl``, tested in
 ``tests/model.test``), then runs the model and the transistors with the extracted core on the
 same PCE and wake-up stimuli. The parameters below are from the model bench of the same CI run, at tt.
 
@@ -314,6 +318,35 @@ en_rise, en_fall             0.56, 0.31    enin (V)
 ipu                          125           enin (nA)
 t_ok                         4.33          biasstart, 1 us ramp, ``run`` 20 us later (us)
 ===========================  ============  ======================================================
+
+The parameters below are fixed in the model and taken from no bench. Each is named with the
+reason it may stay fixed.
+
+===========================  ============  ======================================================
+Parameter                    Value         Reason
+===========================  ============  ======================================================
+v_ok                         0.75 V        Storage below which ``ok`` falls. The bias's ``ok``
+                                           falls at 0.69 to 0.86 V, below the 1.0 V floor of every
+                                           record but the power-loss one, where the POR clears the
+                                           logic at about the same level.
+clk_rise, clk_fall           0.58, 0.42    ``rr_clkin``'s thresholds as fractions of storage. The
+                                           model only counts ``clk`` edges, one each way a cycle
+                                           (rows clk_rises, clk_falls), and a threshold moves an
+                                           edge by less than 1% of a period.
+vt_n                         0.35 V        Threshold of the lower half's lvt NMOS. Its gate sees
+                                           the full source swing, so ``ron_n`` (measured) decides
+                                           its conduction and ``vt_n`` only its onset.
+vw                           3 mV          Width of the comparator's ``tanh`` step, below the
+                                           measured thresholds' magnitude, so that a switch is
+                                           either on or off at every crossing.
+c_in, c_en, is_j, t_state    2 pF, 0.2 pF, Node capacitances, the bridge's junction diodes and the
+                             1 fA, 20 ns   settling of the hysteretic states: numerical aids of
+                                           the ``ddt`` lags that no row is sensitive to.
+===========================  ============  ======================================================
+
+The comparator's threshold follows storage along a line through its values at the benches'
+storage and at 1.4 V, and is clamped to 50 mV either side of zero, about four times the
+measured thresholds, because that line is extrapolated down to 0.7 V in a power loss.
 
 The model's agreement with the transistors is given below, from the same run.
 
@@ -339,7 +372,7 @@ Icarus, then runs the RTL inside the Verilog-A model (``rtl/logic_bench.sp``) th
 start, power-down with ``pg`` held, wake-up, a 1 us ``en`` pulse, loss of the input in
 power-down until the POR falls, and a POR while active, with 62 timed checks of the events of
 section 6. The kit's functional models give the two delay cells no delay, so this bench can
-check only that ``mon`` never falls before ``rdy``; the transistor benches (wake, enpulse) carry
+check only that ``mon`` never falls before ``ready``; the transistor benches (wake, enpulse) carry
 the cells' real delay.
 
 The stock OpenROAD flow (``flow/run.tcl``, ``flow/config.mk``, ``flow/rr_ctrl.sdc``) places and

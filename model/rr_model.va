@@ -103,6 +103,9 @@ module rr_model(inp, inn, vst, gnd, vout, en, run, mon, act, pg, por_n, ens, clk
         along = (vs - v_ref) / (v_ref - v_low);
         g_p   = max(1 / ron_p + (1 / ron_p - 1 / ron_p_low) * along, 0.05 / ron_p);
         vos   = 0.5 * (vos_on + vos_off) + 0.5 * (vos_on + vos_off - vos_on_low - vos_off_low) * along;
+        // The line is extrapolated outside 1.4 to 1.8 V, down to 0.7 V in a
+        // power loss; the clamp at 50 mV, about four times the measured
+        // thresholds, stops it from reaching a threshold the comparator never has.
         vos   = min(max(vos, -0.05), 0.05);
         on_p = act_on * step(V(cmp_p, gnd) - vos, vw);
         on_n = act_on * step(V(cmp_n, gnd) - vos, vw);
