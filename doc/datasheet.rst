@@ -333,9 +333,10 @@ clk_rise, clk_fall           0.58, 0.42    ``rr_clkin``'s thresholds as fraction
                                            model only counts ``clk`` edges, one each way a cycle
                                            (rows clk_rises, clk_falls), and a threshold moves an
                                            edge by less than 1% of a period.
-vt_n                         0.35 V        Threshold of the lower half's lvt NMOS. Its gate sees
-                                           the full source swing, so ``ron_n`` (measured) decides
-                                           its conduction and ``vt_n`` only its onset.
+vt_n                         0.35 V        Threshold of the lower half's lvt NMOS. ``ron_n`` is
+                                           measured at the gate voltage ``vg_ref``; ``vt_n`` only
+                                           shapes the conductance while the gate passes through
+                                           the source's zero crossing.
 vw                           3 mV          Width of the comparator's ``tanh`` step, below the
                                            measured thresholds' magnitude, so that a switch is
                                            either on or off at every crossing.
