@@ -89,7 +89,7 @@ clean:
 # Input removed in power-down until POR, then restored; the result is kept in doc/runs.
 powerloss: build
 	mkdir -p doc/runs
-	echo "# Written by make powerloss: benches/powerloss.sp at tt, extracted core and schematic blocks." > doc/runs/powerloss_tt.txt
+	echo "# Written by make powerloss: benches/powerloss.sp at tt, drawn blocks extracted." > doc/runs/powerloss_tt.txt
 	set -o pipefail; $(SIGNOFF) sim signoff/rattle.toml powerloss --corner tt --out build/signoff/powerloss \
 		| tee -a doc/runs/powerloss_tt.txt
 
@@ -104,14 +104,14 @@ plots: build
 # Block benches at the crossings of the specification's ranges, kept in doc/runs.
 crossings: build
 	mkdir -p doc/runs
-	echo "# Written by make crossings: block benches of benches/crossings.toml on the schematic." > doc/runs/crossings.txt
+	echo "# Written by make crossings: block benches of benches/crossings.toml, drawn blocks extracted, others schematic." > doc/runs/crossings.txt
 	set -o pipefail; $(SIGNOFF) sim benches/crossings.toml pgth biasstart lsw por enin clkin \
 		--out build/signoff/crossings | tee -a doc/runs/crossings.txt
 
 # Whole-macro benches on the extracted core at the same crossings, 1.9 V peak.
 crossings-macro: build
 	mkdir -p doc/runs
-	echo "# Written by make crossings-macro: whole-macro benches of benches/crossings.toml, extracted core, 1.9 V peak." > doc/runs/crossings_macro.txt
+	echo "# Written by make crossings-macro: whole-macro benches of benches/crossings.toml, drawn blocks extracted, 1.9 V peak." > doc/runs/crossings_macro.txt
 	echo "# Tree: $$(git describe --always --dirty 2>/dev/null)" >> doc/runs/crossings_macro.txt
 	set -o pipefail; $(SIGNOFF) sim benches/crossings.toml pce loop coldstart wake --at vpk=1.9 $(SIMFLAGS) \
 		--out build/signoff/crossings_macro | tee -a doc/runs/crossings_macro.txt
