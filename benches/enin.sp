@@ -4,13 +4,16 @@
 *=============================================================================
 
 .param vdd   = 1.8
+.param tvst  = 2u
 .param toff  = 150u
 .param tramp = 100u
 .param ton   = 220u
 .param tstop = {ton + tramp + 20u}
 
 *--- storage and reference -------------------------------------------------------
-vsup   supply 0     pwl(0 0 10u {vdd})
+* Every node starts at 0 V (uic), so the pull-up is seen starting from empty
+* nodes as in a cold start of the macro.
+vsup   supply 0     pwl(0 0 {tvst} {vdd})
 rsup   supply vst   10
 cst    vst    0     10n
 vamm   vst    vena  0
@@ -31,8 +34,9 @@ xdrv   en     gate  0  0  sky130_fd_pr__nfet_01v8  w=1  l=0.15  ad=0.29  as=0.29
 xand   ens    por_n  0  0  vst  vst  run  sky130_fd_sc_hd__and2_0
 
 .option method=gear
-.tran 20n {tstop}
+.tran 20n {tstop} uic
 
+.csparam tvst = {tvst}
 .csparam toff = {toff}
 .csparam ton  = {ton}
 
@@ -48,6 +52,22 @@ meas tran iall avg i(vamm)  from=$&tfrom to=$&toff
 let ipu_na = ipu * 1e9
 let ien_na = iall * 1e9
 
+*--- pull-up start-up ----------------------------------------------------------
+* The last sample before the averaging window outside 10% of the held-low
+* current, counted from the end of the storage ramp. A pull-up already in band
+* reads 0 and a dead one 1 ms.
+let ipull    = i(vamen)
+let before   = (time ge tvst) and (time le tfrom)
+let outband  = abs(ipull / (ipu + 1e-18) - 1) gt 0.1
+let tout     = vecmax(time * outband * before)
+let t_pu_us  = 1e6 * (tout - tvst)
+if tout lt tvst
+  let t_pu_us = 0
+end
+if abs(ipu) lt 1n
+  let t_pu_us = 1e3
+end
+
 *--- release -------------------------------------------------------------------
 let half  = 0.5 * v(vst)
 let gated = v(gate) - half
@@ -59,7 +79,7 @@ let t_release_us = (te - tg) * 1e6
 *--- Schmitt thresholds ----------------------------------------------------------
 meas tran vt_rise_v find v(en) when ensd=0 rise=1 td=$&tfrom
 meas tran vt_fall_v find v(en) when ensd=0 fall=1 td=$&ton
-print ipu_na ien_na t_release_us vt_rise_v vt_fall_v
+print ipu_na ien_na t_pu_us t_release_us vt_rise_v vt_fall_v
 .endc
 
 .end

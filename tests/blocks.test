@@ -155,39 +155,58 @@ test biasstart-dead {no mirror current, a drifting one, or ok never high read 1 
     list [dict get $dead t_start_us] [dict get $dead t_ok_us] [dict get $drifting t_start_us]
 } -result {1.000000e+03 1.000000e+03 1.000000e+03}
 
-#--- enin: pull-up, release and Schmitt thresholds -------------------------------------
-# The driver gate falls at the bench's toff, en rises 0.1 V/us from it and falls
-# 0.1 V/us from ton + 20 us. ens follows storage times `gate`: a glitch at 3 us
-# while storage ramps, high from toff + 11 us (en 1.1 V) and low from ton + 32 us
-# (en 0.6 V). The pull-up gives 300 nA until 130 us and 100 nA up to toff.
-proc enin_circuit {gate} {
+#--- enin: pull-up, release, start-up and Schmitt thresholds ---------------------------
+# Storage ramps to vdd by the bench's tvst of 2 us. The driver gate falls at the
+# bench's toff, en rises 0.1 V/us from it and falls 0.1 V/us from ton + 20 us. ens
+# follows storage times `gate`: a glitch at 3 us while storage ramps, high from
+# toff + 11 us (en 1.1 V) and low from ton + 32 us (en 0.6 V). The pull-up gives
+# 300 nA until 130 us and 100 nA up to toff, so it settles 128 us after the ramp.
+set enin_pull "pwl(0 300n 130u 300n 130.01u 100n {toff} 100n {toff+10n} 0)"
+
+proc enin_circuit {gate {pull ""}} {
+    if {$pull eq ""} {
+        set pull $::enin_pull
+    }
     return [join [list \
-        "vsup vst 0 pwl(0 0 10u {vdd})" \
+        "vsup vst 0 pwl(0 0 {tvst} {vdd})" \
         "vamm vst vena 0" \
         "iall vena 0 250n" \
         "ven en 0 pwl(0 0 {toff} 0 {toff+18u} {vdd} {ton+20u} {vdd} {ton+38u} 0)" \
         "vamen enp en 0" \
-        "ipull 0 enp pwl(0 300n 130u 300n 130.01u 100n {toff} 100n {toff+10n} 0)" \
+        "ipull 0 enp $pull" \
         "vgate gate 0 pwl(0 {vdd} {toff} {vdd} {toff+10n} 0 {ton} 0 {ton+tramp} {vdd})" \
         "vegate egate 0 $gate" \
         "bens ens 0 v = v(vst) * v(egate)" \
         ".tran 20n {tstop} 0 20n"] \n]
 }
 
+set enin_gate "pwl(0 0 3u 0 3.01u 1 6u 1 6.01u 0 {toff+11u} 0 {toff+11.01u} 1 {ton+32u} 1 {ton+32.01u} 0)"
 set enin_bench [file join $root benches enin.sp]
 
-test enin-known {100 nA pull-up, released 11 us after the gate, thresholds 1.1 and 0.6 V} -body {
-    set gate "pwl(0 0 3u 0 3.01u 1 6u 1 6.01u 0 {toff+11u} 0 {toff+11.01u} 1 {ton+32u} 1 {ton+32.01u} 0)"
-    lassign [run_deck enin1 [enin_circuit $gate] $enin_bench] values
+test enin-known {100 nA pull-up settled 128 us after the ramp, released 11 us after the gate, thresholds 1.1 and 0.6 V} -body {
+    lassign [run_deck enin1 [enin_circuit $enin_gate] $enin_bench] values
     list [near [dict get $values ipu_na] 100 0.1] [near [dict get $values ien_na] 250 0.1] \
-        [near [dict get $values t_release_us] 11 0.03] [near [dict get $values vt_rise_v] 1.1 0.003] \
-        [near [dict get $values vt_fall_v] 0.6 0.003]
-} -result {1 1 1 1 1}
+        [near [dict get $values t_pu_us] 128 0.05] [near [dict get $values t_release_us] 11 0.03] \
+        [near [dict get $values vt_rise_v] 1.1 0.003] [near [dict get $values vt_fall_v] 0.6 0.003]
+} -result {1 1 1 1 1 1}
 
 test enin-never {an ens that never rises after toff fails} -body {
     lassign [run_deck enin2 [enin_circuit "pwl(0 0 3u 0 3.01u 1 6u 1 6.01u 0)"] $enin_bench] values output
     list [dict exists $values t_release_us] [dict exists $values vt_rise_v] [spice_error $output]
 } -result {0 0 1}
+
+# A pull-up rising from 0 at the end of the ramp to 100 nA 50 us later enters
+# the 10% band at 45 us; one that steps to 100 nA 1 us after the ramp reads
+# 1 us; one that never flows reads 1 ms.
+test enin-start {a slow pull-up reads 45 us, a quick one 1 us, a dead one 1 ms} -body {
+    set slow "pwl(0 0 {tvst} 0 {tvst+50u} 100n {toff} 100n {toff+10n} 0)"
+    set quick "pwl(0 0 {tvst+1u} 0 {tvst+1.01u} 100n {toff} 100n {toff+10n} 0)"
+    lassign [run_deck enin3 [enin_circuit $enin_gate $slow] $enin_bench] slow
+    lassign [run_deck enin4 [enin_circuit $enin_gate $quick] $enin_bench] quick
+    lassign [run_deck enin5 [enin_circuit $enin_gate 0] $enin_bench] dead
+    list [near [dict get $slow t_pu_us] 45 0.05] [near [dict get $quick t_pu_us] 1 0.05] \
+        [dict get $dead t_pu_us]
+} -result {1 1 1.000000e+03}
 
 #--- lsw: on-resistance and leakage -------------------------------------------------
 # 25 ohm: the drop grows from 2.5 to 5 mV with the 100 uA step, while storage
