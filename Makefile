@@ -125,6 +125,23 @@ wakesweep: build
 		--at phase=0,0.125,0.25,0.375,0.5,0.625,0.75,0.875 $(SIMFLAGS) \
 		--out build/signoff/wakesweep | grep -E '^wake ' | tee -a doc/runs/wake_sweep.txt
 
+# Storage's maximum under light loads at ff_hot and 2.1 V peak, kept in doc/runs.
+lightload: build
+	mkdir -p doc/runs
+	echo "# Written by make lightload: benches/lightload.sp at ff_hot, 2.1 V peak, drawn blocks extracted." > doc/runs/light_load.txt
+	echo "# Tree: $$(git describe --always --dirty 2>/dev/null)" >> doc/runs/light_load.txt
+	set -o pipefail; $(SIGNOFF) sim signoff/rattle.toml lightload --corner ff_hot --at vpk=2.1 \
+		--at rl=20k,50k,100k,200k $(SIMFLAGS) --out build/signoff/lightload | tee -a doc/runs/light_load.txt
+
+# Dropout and restore at 0.95 V, 0.85 V and 30 mV above the POR's falling
+# threshold (vlevel=0) at each corner, kept in doc/runs.
+dropoutsweep: build
+	mkdir -p doc/runs
+	echo "# Written by make dropoutsweep: benches/dropout.sp, 1.9 V peak, drawn blocks extracted; vlevel 0 is 30 mV above the POR's fall." > doc/runs/dropout_sweep.txt
+	echo "# Tree: $$(git describe --always --dirty 2>/dev/null)" >> doc/runs/dropout_sweep.txt
+	set -o pipefail; $(SIGNOFF) sim signoff/rattle.toml dropout --corner tt,ss_cold,ff_hot --at vpk=1.9 \
+		--at vlevel=0.95,0.85,0 $(SIMFLAGS) --out build/signoff/dropoutsweep | tee -a doc/runs/dropout_sweep.txt
+
 #--- model records -------------------------------------------------------------------
 # The model bench at tt gives the parameters; the logic bench reads them from
 # model/params_tt.spice, and the records from the run folder.
