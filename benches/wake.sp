@@ -6,7 +6,7 @@
 .param vpk    = 2.0
 .param freq   = 100k
 .param period = {1 / freq}
-.param phase  = 0.125
+.param phase  = 0.625
 .param tpd    = 100u
 .param tburst = 12u
 .param tpdlen = 80u
