@@ -183,15 +183,25 @@ wake-up at 300 us, at 2.0 V peak and 100 kHz with the 20 kohm load.
   Both are low whenever the switch is open, so neither feeds the rail through the clamp.
 - With no input, a wake-up does not complete. ``rdy`` stays low and ``pg`` stays frozen until
   the input returns or storage falls below the POR's falling threshold, which clears ``pg``.
-- A source that stops while the macro is active lets storage fall through the load. Below
-  the bias's working floor (0.69 to 0.86 V) ``ok`` and ``act`` fall and the gates return to
-  storage; the macro restarts when the source returns.
-- Storage outside 1.6 to 1.95 V and loads other than 20 kohm are not verified. With storage
-  at 1.0 V the load switch measures 105 to 498 ohm (``make crossings``).
-- The macro is verified at 100 kHz. Below about 10 kHz with 10 nF the comparators keep their
-  switches closed against reverse current of up to 0.6 mA, storage follows the source down
-  each half-cycle, and power-good drops every cycle (section 8). A larger storage capacitor
-  lowers that frequency in proportion; no such case was run.
+- A source that stops while the macro is active lets storage fall through the load. The
+  monitor opens the switch near 1.15 V, and ``pg`` and ``rdy`` fall together. A source that
+  returns at any storage above the POR's falling threshold finds the comparators fail-safe:
+  ``make dropoutsweep`` (``doc/runs/dropout_sweep.txt``, drawn blocks extracted, 1.9 V peak)
+  restored it at 0.95 V, 0.85 V and 30 mV above the POR's fall (0.72 V at ff_hot, 0.77 V at
+  tt, 0.80 V at ss_cold) with no crowbar current, ``act`` and ``pg`` back and storage within
+  0.02% of its earlier level, and ``vout`` at most 31 mV while ``pg`` was low. ``ok`` never
+  fell before those levels, so ``act`` stayed set through every dropout.
+- At light load storage rises above the specification's 1.95 V. At ff_hot and 2.1 V peak its
+  peak passes 1.95 V for loads above about 33 kohm and its mean for loads above about 70 kohm
+  (``make lightload``, ``doc/runs/light_load.txt``: peak 1.934, 1.973, 1.987 and 1.995 V at 20,
+  50, 100 and 200 kohm).
+- Storage outside 1.6 to 1.95 V and loads other than 20 kohm are not covered by the
+  specification's rows. With storage at 1.0 V the load switch measures 105 ohm (ff_hot) and
+  498 ohm (ss_cold) on the schematic (``make crossings``, ``doc/runs/crossings.txt``).
+- Transistor runs cover 100 kHz only. Below about 10 kHz with 10 nF the model's record shows
+  the comparators keeping their switches closed against reverse current, storage following
+  the source down each half-cycle and power-good dropping every cycle (section 8). No
+  transistor run at those frequencies is kept.
 
 8  Typical curves
 =================

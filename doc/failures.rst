@@ -110,6 +110,25 @@ rr_bias            Block current 0.83 uA at ff_hot, 1.95   Leakage of the wider 
 rr_ctrl            rdy stayed high after pg had opened     rdy was the wake-up counter's state     The rdy pin is ready and pg; row
                    the switch in a dropout, and fed the    alone                                   dropout_dead_rail
                    MCU's rail through its input clamp
+rr_enin            Pull-up 63 to 279 nA over 8 samples a   The POR reference spreads about 30%     See the three rr_por attempts below
+                   corner, 6 of 24 outside 60 to 200 nA    (sigma): its small output copies and
+                                                           core units mismatch
+rr_por             Attempt 1: output copied from the PMOS  The fold's diode node charged through   Dropped
+                   side and folded through long NMOS;      three large gates with 5 nA
+                   spread 20%, but en stayed near 0 V for
+                   over 60 us in the whole macro at
+                   ss_cold
+rr_por             Attempt 2: every core unit 0.84 x 8     600 fF of gates on vgn against 74 nS,   Dropped
+                   um, PMOS 19.5 x 1 um; window met,       and wide PMOS on vgp discharged by the
+                   pull-up up in 15 to 41 us               core current alone
+rr_por             Attempt 3, kept: attempt 2 at 2.5       MN1 and the PMOS pair set the spread,   Pull-up 67 to 184 nA over 24 samples,
+                   times the core current, fewer units on  so they got the area                    up in 14 us at most (row enin_start)
+                   vgn, enable mirror 4 to 18
+rr_por             Falling threshold 0.857 V at ss_cold    Too strong a hysteresis pull-down       Two units: 0.839 V
+                   with three falling-threshold units at
+                   the higher current
+rr_por             Power-good at 91 us from empty storage  The wider MPK lifted okd with storage   okd capacitor 4 x 4 um: 71 us
+                   at ss_cold                              and weakened the injector
 =================  ======================================  ======================================  ======================================
 
 2  Layout
