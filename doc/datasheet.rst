@@ -21,16 +21,18 @@ into a source at rest.
 
 Features:
 
-- PCE of 93% or more at every corner on the extracted core, quiescent current included
+- PCE of 93% or more at every corner on the extracted blocks, quiescent current included
 - Cold start from empty storage to power-good within 300 us
-- Active quiescent current of about 1.9 uA and power-down current of about 140 nA at 1.8 V
+- Active quiescent current of about 1.9 uA and power-down current of about 160 nA at 1.8 V
 - Power-good monitor with a MOS threshold that tracks process, 0.95 to 1.65 V rising, with
   80 to 250 mV of hysteresis
 - Power-down through a fail-safe enable input, with power-good and the load switch held
 - Wake-up to within 2% of the active storage level within 60 us
-- Core (bridge and comparators) drawn in Magic from the kit's device generators, 6317 um2
+- Core (bridge and comparators), bias and power-good monitor drawn in Magic from the kit's
+  device generators, 19346 um2 in all
 - Verilog-A model for OpenVAF, with its parameters taken from the block benches of the corner
   that it runs at, within 1.1 points of the transistors' PCE at tt
+- Recovery from a source lost while active, down to just above the POR's falling threshold
 
 2  Block diagram
 ================
@@ -92,47 +94,61 @@ Load on pg, rdy                    1 pF each               MCU inputs on vout
 5  Electrical characteristics
 =============================
 
-The figures below are from the clean-clone CI run of commit 2587b90 (``.ci/run``, that is
-``signoff run`` on ``signoff/rattle.toml`` and ``signoff/rr_core.toml``). Every whole-macro
-bench runs the netlist extracted from the drawn core (capacitance only), with the other blocks as schematics carrying estimated wire
-loads and the logic as kit cells with their extracted capacitance; the block benches run
-schematics. The three corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, 0 C, slow passives) and
-ff_hot (ff, 1.95 V, 70 C, fast passives). Min and max are over the corners and the conditions
-named; typical is tt at 2.0 V peak where the source bears on the figure. Unless noted, the
-source is 1.9 to 2.1 V peak at 100 kHz through 200 ohm, with 10 nF of storage and 20 kohm on
-``vout``.
+The figures below are from the clean-clone CI run of commit 5f2800c (``.ci/run``, that is
+``signoff run`` on ``signoff/rattle.toml``, ``rr_core.toml``, ``rr_bias.toml`` and
+``rr_pgmon.toml``). Every whole-macro bench, and the pgth and biasstart block benches, run the
+netlists extracted from the drawn core, bias and monitor (capacitance only). The POR, enable
+input, clock input and load switch are schematics with estimated wire loads, and the logic is
+kit cells with their extracted capacitance. The three corners are tt (1.8 V, 27 C), ss_cold
+(ss, 1.6 V, 0 C, slow passives) and ff_hot (ff, 1.95 V, 70 C, fast passives). Min and max are
+over the corners and the conditions named; typical is tt at 2.0 V peak where the source bears
+on the figure. Unless noted, the source is 1.9 to 2.1 V peak at 100 kHz through 200 ohm, with
+10 nF of storage and 20 kohm on ``vout``. "Extracted" names the drawn blocks that the bench
+ran.
 
-======================================  ==============================  ======  ======  ======  ====  ===========================
+======================================  ==============================  ======  ======  ======  ====  ==================================
 Parameter                               Conditions                      Min     Typ     Max     Unit  Source
-======================================  ==============================  ======  ======  ======  ====  ===========================
-PCE                                     quiescent included              93.2    94.3    94.4    %     extracted core, pce
-Power-good from empty storage           ``en`` to its pull-up           41.2    61.3    81.3    us    extracted core, coldstart
-Storage error 60 us after ``en`` rises  settled power-down, worst       0.04    0.08    0.25    %     extracted core, wake
-                                        release phase
-Active quiescent current                1.8 V, no input, no load                1.89            uA    extracted core, iq
-Power-down current                      1.8 V, input at rest, no load           142             nA    extracted core, ipd
-Power-down current, ff_hot              same                                    271             nA    extracted core, ipd
-Power-good rising threshold             16 mismatch samples a corner    1.175   1.302   1.395   V     schematic, pgth
-Power-good hysteresis                   same                            139     157     171     mV    schematic, pgth
+======================================  ==============================  ======  ======  ======  ====  ==================================
+PCE                                     quiescent included              93.2    94.3    94.3    %     extracted blocks, pce
+Power-good from empty storage           ``en`` to its pull-up           41.2    61.3    71.3    us    extracted blocks, coldstart
+Storage error 60 us after ``en`` rises  settled power-down, release     0.04    0.07    0.25    %     extracted blocks, wake
+                                        phase 0.625 of a period
+Active quiescent current                1.8 V, no input, no load                1.88            uA    extracted blocks, iq
+Power-down current                      1.8 V, input at rest, no load           156             nA    extracted blocks, ipd
+Power-down current, ff_hot              same                                    282             nA    extracted blocks, ipd
+Power-good rising threshold             16 mismatch samples a corner    1.167   1.313   1.463   V     extracted bias and monitor, pgth
+Power-good hysteresis                   same                            146     167     184     mV    extracted bias and monitor, pgth
 POR rising threshold                    4 samples, 2.5 us and 1 ms      0.974   1.046   1.168   V     schematic, por
                                         ramps
-POR falling threshold                   same                            0.694   0.798   0.846   V     schematic, por
-Storage at POR release, cold start                                      0.987   1.064   1.101   V     extracted core, coldstart
-Settled power-down storage              20 kohm load                    1.14    1.28    1.45    V     extracted core, wake
-``en`` pull-up current                  ``en`` held low                 88.8    125     180     nA    schematic, enin
-``en`` falling threshold                slow edge                       0.304   0.308   0.315   V     schematic, enin
-``en`` release to ``ens``               1 pF and 10 nA on the pin       4.65    7.58    11.8    us    extracted core, wake
-Bias start after ``run``                1 us and 100 us storage ramps   0       0.23    0.70    us    schematic, biasstart
+POR falling threshold                   same                            0.686   0.795   0.839   V     schematic, por
+POR reference current                   8 samples, 2.5 us ramp          14.5            39.8    nA    schematic, por
+Storage at POR release, cold start                                      0.989   1.064   1.101   V     extracted blocks, coldstart
+Settled power-down storage              20 kohm load                    1.14    1.28    1.45    V     extracted blocks, wake
+``en`` pull-up current                  ``en`` held low                 85.2    112.5   152.1   nA    schematic, enin
+``en`` pull-up current                  8 mismatch samples a corner     67.0            184.4   nA    schematic, enin
+``en`` pull-up start                    8 samples, 2 us storage ramp    4.7             13.5    us    schematic, enin
+``en`` falling threshold                slow edge                       0.264   0.274   0.275   V     schematic, enin
+``en`` release to ``ens``               1 pF and 10 nA on the pin       4.98    7.52    10.9    us    extracted blocks, wake
+Bias start after ``run``                1 us and 100 us storage ramps   0               1.36    us    extracted bias, biasstart
+Bias start after ``run``                0.9 and 1.14 V storage, 8       0.81            4.68    us    extracted bias, biasstart
+                                        samples
+Bias current after ``run``              same                            46.1            113.8   nA    extracted bias, biasstart
+Bias to ``ok``                          1.14 V storage, 8 samples       2.11            7.19    us    extracted bias, biasstart
+Bias to ``ok``                          0.9 V storage, 8 samples        3.33            13.5    us    extracted bias, biasstart
 Comparator turn-on                      after forward current starts    48.6    51.0    54.4    ns    extracted core, core
 Comparator turn-off                     after the current reverses      428     464     496     ns    extracted core, core
-Reverse charge against forward charge   4 mismatch samples              19.5            30.8    %     extracted core, loop
+Reverse charge against forward charge   4 mismatch samples              18.5            31.1    %     extracted blocks, loop
+Dropout, storage at the restore         30 mV above the POR's fall      0.722   0.780   0.801   V     extracted blocks, dropout
+Dropout, ``vout`` while ``pg`` is low   MCU inputs clamped to ``vout``  28              31      mV    extracted blocks, dropout
 Load-switch on-resistance               storage at the corner's supply  26.3    30.2    39.2    ohm   schematic, lsw
 ``clk`` edge, 20 to 80%                 three flip-flops                65      65      82      ps    schematic, clkin
-======================================  ==============================  ======  ======  ======  ====  ===========================
+======================================  ==============================  ======  ======  ======  ====  ==================================
 
 The reverse charge misses the 25% that the design's budget allows (section 13); PCE holds at
 93% or more with it. The typical pg thresholds and ``en`` figures are the model bench's tt
-values from the same run (nominal device, no mismatch).
+values from the same run (nominal device, no mismatch). After a dropout the source returned at
+every corner with no crowbar current, ``act`` and ``pg`` back and storage within 0.02% of its
+level before the drop.
 
 6  Control sequence
 ===================
@@ -187,7 +203,7 @@ wake-up at 300 us, at 2.0 V peak and 100 kHz with the 20 kohm load.
   monitor opens the switch near 1.15 V, and ``pg`` and ``rdy`` fall together. A source that
   returns at any storage above the POR's falling threshold finds the comparators fail-safe:
   ``make dropoutsweep`` (``doc/runs/dropout_sweep.txt``, drawn blocks extracted, 1.9 V peak)
-  restored it at 0.95 V, 0.85 V and 30 mV above the POR's fall (0.72 V at ff_hot, 0.77 V at
+  restored it at 0.95 V, 0.85 V and 30 mV above the POR's fall (0.72 V at ff_hot, 0.78 V at
   tt, 0.80 V at ss_cold) with no crowbar current, ``act`` and ``pg`` back and storage within
   0.02% of its earlier level, and ``vout`` at most 31 mV while ``pg`` was low. ``ok`` never
   fell before those levels, so ``act`` stayed set through every dropout.
@@ -277,17 +293,44 @@ the mirrors settle.
 10  Layout
 ==========
 
-The core (``rr_core``: the bridge, both comparators and their buffers) is drawn in Magic from
-the kit's device generators by ``layout/rr_core.tcl`` and measures 82.3 x 76.7 um (6317 um2).
-The comparator is drawn once (``layout/cmp.tcl``) and placed twice, mirrored, at the top left
-and right; within it the reference and input units share one common centroid with dummies at
-its ends, and so do the NMOS sinks. The bridge (``layout/bridge.tcl``) lies below, with
+Three blocks are drawn in Magic from the kit's device generators, each by its own script, and
+written into ``build/layout`` by ``make``. Each passes the kit's KLayout DRC deck and Magic's
+full rules with no error and matches its schematic in netgen, in its own sign-off configuration
+of the CI run of section 5. Their figures are given below.
+
+==========  ===================  ============  ========  ========  =======================
+Block       Script               Size (um)     Area      Wiring    LVS devices
+==========  ===================  ============  ========  ========  =======================
+rr_core     layout/rr_core.tcl   82.3 x 76.7   6317 um2  709 fF    58, after merging
+rr_bias     layout/rr_bias.tcl   82.7 x 43.9   3632 um2  362 fF    41, after merging
+rr_pgmon    layout/rr_pgmon.tcl  69.2 x 135.8  9397 um2  245 fF    25, after merging
+==========  ===================  ============  ========  ========  =======================
+
+The core's comparator is drawn once (``layout/cmp.tcl``) and placed twice, mirrored, at the top
+left and right; within it the reference and input units share one common centroid with dummies
+at its ends, and so do the NMOS sinks. The bridge (``layout/bridge.tcl``) lies below, with
 multi-finger devices, metal3 straps for the 10.5 mA peak current and guard rings between it and
-the comparators. The layout passes the kit's KLayout DRC deck and Magic's full rules, matches its
-schematic in netgen (94 devices, 8 ports) and carries 709 fF of extracted wiring capacitance.
-The plot below is written by ``make plots`` (``doc/plots/layout.py``) from the built GDS.
+the comparators.
+
+The bias interdigitates the beta multiplier's PMOS units in one row with dummies at its ends:
+MP1 sits between the two detector copies at the centre of the eight MP2 units, which have two
+wells of their own at ``vr``, and the output and ``ok`` copies stand at the ends. The NMOS units
+share a row on ``vgn``. The 1.05 Mohm resistor is 28 identical res_high_po units with a dummy
+at each end, under the 0.88 pF MIM capacitor of ``ok``'s delay. A p+ ring at ``gnd`` surrounds
+the block, and the ``vst`` tap bar of the PMOS row is the n-well ring along its top edge.
+
+The monitor's divider is 78 identical 100 um res_high_po units in one serpentine with a shorted
+dummy at each end, tapped at the schematic's fractions (34 and 69 units from ``gnd``). The
+threshold device and its reference share one common-centroid row with the bias devices (D B T
+H R H T B D), and the PMOS mirror pair is drawn A B B A between dummies. A p+ ring at ``gnd``
+surrounds it. The plots below are written by ``make plots`` (``doc/plots/layout.py``) from the
+built GDS.
 
 .. image:: plots/rr_core_layout.png
+
+.. image:: plots/rr_bias_layout.png
+
+.. image:: plots/rr_pgmon_layout.png
 
 11  Verilog-A model
 ===================
@@ -318,15 +361,15 @@ ron_p, ron_p_low             21.3, 31.3    switch: P switch at 2 mA, storage 1.8
 ron_n                        11.9          switch: lower NMOS at 2 mA, gate at 1.84 V (ohm)
 vos_on, vos_off              -13.3         cmp: thresholds of ``in - vst``, 0.5 mV/us sweep (mV)
 vos_on_low, vos_off_low      -9.7, -9.9    cmp at 1.4 V storage (mV)
-td_on, td_off                42.8, 143     cmp: delays after a 50 mV step (ns)
+td_on, td_off                43.6, 145     cmp: delays after a 50 mV step (ns)
 vt_d, k_d                    0.537, 40.6   diode: MOS-diode fit at 0.6 and 0.8 V (V, mA/V2)
-iq_act, iq_pd                1.89, 0.142   iq and ipd (uA)
+iq_act, iq_pd                1.88, 0.156   iq and ipd (uA)
 ron_lsw                      30.2          lsw (ohm)
-pg_rise, pg_fall             1.30, 1.15    pgth (V)
+pg_rise, pg_fall             1.31, 1.15    pgth (V)
 por_rise, por_fall           1.05, 0.80    por, 1 ms ramp (V)
-en_rise, en_fall             0.56, 0.31    enin (V)
-ipu                          125           enin (nA)
-t_ok                         4.33          biasstart, 1 us ramp, ``run`` 20 us later (us)
+en_rise, en_fall             0.55, 0.27    enin (V)
+ipu                          112           enin (nA)
+t_ok                         3.42          biasstart, 1 us ramp, ``run`` 20 us later (us)
 ===========================  ============  ======================================================
 
 The parameters below are fixed in the model and taken from no bench. Each is named with the
@@ -364,8 +407,8 @@ The model's agreement with the transistors is given below, from the same run.
 ======================================  ===========  ===========  ===========  ==========
 Figure                                  Transistors  Model        Difference   Limit
 ======================================  ===========  ===========  ===========  ==========
-PCE, 100 kHz, 2.0 V peak                94.31%       95.42%       1.10 points  3 points
-Storage 60 us after ``en`` rises        1.8052 V     1.8097 V     4.4 mV       18 mV
+PCE, 100 kHz, 2.0 V peak                94.30%       95.39%       1.09 points  3 points
+Storage 60 us after ``en`` rises        1.8044 V     1.8089 V     4.5 mV       18 mV
 Settled power-down storage              1.2809 V     1.2864 V     5.5 mV       30 mV
 ======================================  ===========  ===========  ===========  ==========
 
@@ -397,7 +440,7 @@ below the slow Liberty's 1.60 V, that edge is 0.94 ns at ss_cold (``make crossin
 schematic): no Liberty of the kit reaches that supply, so the flow does not judge it. The
 inputs from the analog blocks are asynchronous to ``clk`` and are bounded to 10 ns instead.
 The routed result has no routing, antenna, slew, capacitance or fanout violation, a worst
-setup slack of 5.635 ns and a worst hold slack of 0.210 ns over both corners (flow bench of
+setup slack of 5.989 ns and a worst hold slack of 0.206 ns over both corners (flow bench of
 the CI run). The flow adds output buffers for the 1 pF loads, so its netlist differs from the
 one that the transistor benches simulate.
 
@@ -406,22 +449,26 @@ one that the transistor benches simulate.
 
 The specification's rows and the project's own rows are judged by ``signoff run`` in CI. In the
 run of section 5 every row was met except the two below, which stand in ``signoff/pending``
-after three recorded attempts (``doc/failures.rst``). Neither run is a sign-off: both end in
-SIGNOFF OPEN, which means that everything that failed is on the pending list.
+after three recorded attempts (``doc/failures.rst``). The runs of ``rattle.toml`` and
+``rr_core.toml`` end in SIGNOFF OPEN, which means that everything that failed is on the pending
+list and is not a sign-off; ``rr_bias.toml`` and ``rr_pgmon.toml`` end in SIGNOFF PASS.
 
 ==========================  ==========  ============================  ===========================
 Row                         Limit       Measured                      Status
 ==========================  ==========  ============================  ===========================
-rev_charge (loop)           25%         19.5 to 30.8%                 missed, three attempts
+rev_charge (loop)           25%         18.5 to 31.1%                 missed, three attempts
 core_qrev (core alone)      25%         23.7 to 28.1%                 missed, three attempts
 ==========================  ==========  ============================  ===========================
 
-The four planted faults were caught in the same run: the load switch's gate taken from ``pg``
+The five planted faults were caught in the same run: the load switch's gate taken from ``pg``
 (row lsw_ron), the comparator N placed without its mirror (LVS of the core), the bias's ``ok``
-timing copy drawn at a tenth of its width (row model_t_ok, a figure of the model) and a
-free-running wake-up counter in ``rtl/rr_ctrl.sv`` (row logic_bench). The other open items of
-``signoff/pending`` are the behaviour below 10 kHz (section 7), the ``en`` pad clamp that no
-bench models, the load switch's resistance at 1.0 V storage, and the dropout bench, which
-restores the source at 0.9 V of storage, above the level at which ``ok`` falls.
+timing copy sized at a tenth of its width in the schematic and the layout script (row
+model_t_ok, a figure of the model), a free-running wake-up counter in ``rtl/rr_ctrl.sv`` (row
+logic_bench) and the monitor's divider tap taken one unit off (LVS of the monitor). The other
+open items of ``signoff/pending`` are the behaviour below 10 kHz (section 7), the ``en`` pad
+clamp that no bench models, the load switch's resistance at 1.0 V storage, and the clearing of
+``act`` by ``ok`` in a dropout, which no transistor run reaches before the POR's falling
+threshold.
 
-The CI run took 34 min 5 s on 8 cores and 224 CPU minutes.
+The CI run took 27 min 48 s on 8 cores and 196 CPU minutes. ``doc/runs/ci_cpu.txt`` gives
+the CPU minutes of each bench, from the run folders of that run.

@@ -271,40 +271,54 @@ R16    At 10 kHz, 10 nF cannot hold storage near         medium    10 kHz runs u
 9  Status of the serious findings
 =================================
 
-The figures below are from the sign-off run of a clean clone of commit 5ea605b (``.ci/run``),
-with the extracted core in every whole-macro bench, at tt and 2.0 V peak unless a corner is named.
+The figures below are from the sign-off run of a clean clone of commit 5f2800c (``.ci/run``),
+with the drawn core, bias and monitor extracted in every whole-macro bench, unless a recorded
+run is named.
 
 =====  =========================================================================================
 Id     Shown by
 =====  =========================================================================================
-O1     ``loop``: one turn-on a cycle on each side in all 36 runs (3 corners, 3 amplitudes,
-       4 samples)
+O1     ``loop``: one turn-on in every one of six cycles on each side in all 36 runs (3 corners,
+       3 amplitudes, 4 samples)
 O2     ``wake``: error of the period mean 0.04 to 0.25% over the corners and amplitudes
-M1     ``wake``: ``pg_min_v`` at least 1.128 V (ss_cold, 1.9 V) across power-down and wake-up
-M2     ``make powerloss`` (tt, extracted core): input removed in power-down, POR fell at
-       0.781 V and ``pg`` was lost; ``pg`` back 51 us after the input returned
-M3     ``wake``: ``pg_min_v`` as M1; ``enpulse``: ``pg_min_v`` at least 1.536 V through 1 us and
-       5 us enable pulses
-B1     ``wake``: ``vpd_v`` at least 1.140 V against POR falling of 0.69 to 0.85 V
-B2     ``coldstart``: ``pg`` at 81.3 us at worst (ss_cold, 1.9 V)
-S3     ``coldstart``: ``pg_early`` 0, ``act_early`` 0; ``por``: ``por_leak`` at most 0.063
+M1     ``wake``: ``pg_min_v`` at least 1.127 V (ss_cold, 1.9 V) across power-down and wake-up
+M2     ``make powerloss`` (``doc/runs/powerloss_tt.txt``, recorded on an earlier tree): input
+       removed in power-down, the POR fell and ``pg`` was lost; ``pg`` came back after the
+       input returned
+M3     ``wake``: ``pg_min_v`` as M1; ``enpulse``: ``pg_min_v`` at least 1.535 V through 1 us
+       and 5 us enable pulses
+B1     ``wake``: ``vpd_v`` at least 1.139 V against POR falling of 0.69 to 0.84 V
+B2     ``coldstart``: ``pg`` at 71.3 us at worst (ss_cold, 1.9 V)
+S3     ``coldstart``: ``pg_early`` 0, ``act_early`` 0 (overlap 0 ns); ``por``: ``por_leak`` at
+       most 0.042
 W1     ``wake``, ``enpulse``, ``dropout``: ``crowbar_ma`` 0 at every point
-V1     Closed: the worst of eight release phases at each corner (``make wakesweep``) reads at
-       most 0.23%, and CI's ``wake`` runs that phase
-V2     Closed: the comparators report off until ``act``, and ``ok`` is delayed 2.4 times the
-       mirrors' settling at ss_cold, 1.0 V (a deck of ``rr_bias`` with two comparator loads,
-       schematic); no crowbar in the sweep
+V1     Closed: the worst of eight release phases at each corner (``make wakesweep``,
+       ``doc/runs/wake_sweep.txt``) reads at most 0.25%, and CI's ``wake`` runs that phase
+       (0.625 of a period)
+V2     Closed: the comparators report off until ``act``, ``ok`` follows a copy of the bias
+       charging a MIM capacitor, and no crowbar current appears at any of the 24 release
+       phases of ``make wakesweep``
 V4     Closed: ``act`` no longer counts ``clk`` edges; the counter is cleared until ``act``, so a
        power-up edge of ``rr_clkin`` is not counted (Icarus bench)
-L1     ``wake``: ``vpd_drift_mv`` at most 1.29 mV a period (row pd_drift)
-X1     A copy of ``wake`` that prints ``act`` (schematic, ss_cold, 1.9 V): ``act`` 18 us after
-       the release, against 26 to 33 us before; ``wake`` error at most 0.25%
-X3     ``dropout`` at three corners: ``pg`` back and no crowbar after a dropout to 0.9 V. ``ok``
-       falls only at 0.69 to 0.86 V, so the source returns with ``act`` still set; this stays on
-       the pending list
-L2     ``loop`` and ``core``: reverse charge 19.5 to 30.8% against the 25% budget after three
+L1     ``wake``: ``vpd_drift_mv`` at most 0.92 mV a period (row pd_drift)
+X1     ``wake`` at the worst of the recorded release phases, at every corner and amplitude:
+       error at most 0.25%
+X3     ``dropout`` at three corners, restored 30 mV above the POR's fall: ``pg`` and ``act``
+       back, storage within 0.02%, no crowbar; ``make dropoutsweep`` adds 0.95 and 0.85 V
+R1     ``loop``: 432 per-cycle counts of 1; test loop-per-cycle reads 1, 1, 2, 0, 1, 1
+R2     ``iq`` and ``ipd``: ``act_held``, ``ok_held`` and ``run_low`` 1; test iq-dead reads 0
+R3     ``dropout``: storage reached within 0.06 mV of the level asked; test dropout-never
+R4     ``dropout``: rows dropout_act, dropout_pg, dropout_storage, dropout_crowbar met at every
+       corner; ``make dropoutsweep`` met them at every level
+R5     ``dropout``: ``vout`` at most 31 mV while ``pg`` is low, against 0.1 V; test dropout-short
+       reads 0.3 V on the rail as 0.3
+R6     ``biasstart``: start 0.81 to 4.68 us from 0.9 and 1.14 V over 8 samples a corner, after
+       the start-up was mended (``doc/failures.rst``)
+R7     ``enin``: pull-up 67 to 184 nA over 8 samples a corner, after the POR reference was
+       mended in a third attempt (``doc/failures.rst``)
+L2     ``loop`` and ``core``: reverse charge 18.5 to 31.1% against the 25% budget after three
        attempts (X5 too); on the pending list
 =====  =========================================================================================
 
-Still open: the unpowered pad clamp of R2, which no bench models, and the reverse charge of L2.
+Still open: the unpowered pad clamp of M2, which no bench models, and the reverse charge of L2.
 They are listed in the pending list.
