@@ -222,11 +222,13 @@ wake-up at 300 us, at 2.0 V peak and 100 kHz with the 20 kohm load.
 8  Typical curves
 =================
 
-The curves below were written by ``make plots`` from the same CI run's figures and from bench
-runs at tt and 2.0 V peak on the extracted core, and by ``make records`` from the Verilog-A
-model at its tt parameters. Each plot's title says which.
+The transistor curves below were written by ``make plots`` from the figures of the CI run of
+section 5 and from bench runs at tt and 2.0 V peak with the drawn blocks extracted, on the same
+tree. The model's curves were written by ``make records`` at the model's tt parameters of an
+earlier tree, before this release's changes to the bias and the POR, and were not rerun. Each
+plot's title says which.
 
-PCE against source amplitude at every corner (transistors, extracted core, pce rows of the CI
+PCE against source amplitude at every corner (transistors, extracted blocks, pce rows of the CI
 run):
 
 .. image:: plots/pce.png
@@ -238,16 +240,16 @@ down each half-cycle and power-good drops every cycle (section 7); from 10 kHz p
 .. image:: plots/model_freq.png
 
 Cold start from empty storage, on to the load switch closing and the rail settling
-(transistors, extracted core, coldstart bench at tt):
+(transistors, extracted blocks, coldstart bench at tt):
 
 .. image:: plots/coldstart.png
 
-Wake-up from settled power-down (transistors, extracted core, wake bench at tt):
+Wake-up from settled power-down (transistors, extracted blocks, wake bench at tt):
 
 .. image:: plots/wake.png
 
-Power-good thresholds of every mismatch sample at the three corners (schematic, pgth rows of
-the CI run):
+Power-good thresholds of every mismatch sample at the three corners (extracted bias and
+monitor, pgth rows of the CI run):
 
 .. image:: plots/pgth.png
 

@@ -282,9 +282,9 @@ O1     ``loop``: one turn-on in every one of six cycles on each side in all 36 r
        3 amplitudes, 4 samples)
 O2     ``wake``: error of the period mean 0.04 to 0.25% over the corners and amplitudes
 M1     ``wake``: ``pg_min_v`` at least 1.127 V (ss_cold, 1.9 V) across power-down and wake-up
-M2     ``make powerloss`` (``doc/runs/powerloss_tt.txt``, recorded on an earlier tree): input
-       removed in power-down, the POR fell and ``pg`` was lost; ``pg`` came back after the
-       input returned
+M2     ``make powerloss`` (``doc/runs/powerloss_tt.txt``, tt, drawn blocks extracted): input
+       removed in power-down, the POR fell at 0.777 V and ``pg`` was lost; ``pg`` came back
+       51 us after the input returned
 M3     ``wake``: ``pg_min_v`` as M1; ``enpulse``: ``pg_min_v`` at least 1.535 V through 1 us
        and 5 us enable pulses
 B1     ``wake``: ``vpd_v`` at least 1.139 V against POR falling of 0.69 to 0.84 V

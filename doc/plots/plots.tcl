@@ -46,7 +46,7 @@ dict for {corner points} $pce {
 gnuplot [join [list \
     "set terminal pngcairo size 520,360 font ',10' noenhanced" \
     "set output '[file join $plots pce.png]'" \
-    "set title 'Transistors, extracted core: PCE at 100 kHz, signoff run'" \
+    "set title 'Transistors, extracted blocks: PCE at 100 kHz, signoff run'" \
     "set xlabel 'source peak, differential (V)'" \
     "set ylabel 'PCE (%)'" \
     "set yrange \[70:100\]" \
@@ -89,7 +89,7 @@ dict for {corner samples} $rows {
 gnuplot [join [list \
     "set terminal pngcairo size 640,380 font ',10' noenhanced" \
     "set output '[file join $plots pgth.png]'" \
-    "set title 'Schematic: power-good thresholds over mismatch, signoff run'" \
+    "set title 'Extracted bias and monitor: power-good thresholds over mismatch, signoff run'" \
     "set xlabel 'mismatch sample'" \
     "set ylabel 'storage (V)'" \
     "set yrange \[0.9:1.7\]" \
@@ -136,7 +136,7 @@ set data [waveform $root $build wake {vst pg en}]
 gnuplot [join [list \
     "set terminal pngcairo size 520,360 font ',10' noenhanced" \
     "set output '[file join $plots wake.png]'" \
-    "set title 'Transistors, extracted core: wake-up, wake bench at tt, 2.0 V peak'" \
+    "set title 'Transistors, extracted blocks: wake-up, wake bench at tt, 2.0 V peak'" \
     "set xlabel 'time (us)'" \
     "set ylabel 'V'" \
     "set grid" \
@@ -147,7 +147,7 @@ set data [waveform $root $build coldstart {vst pg vout} 1]
 gnuplot [join [list \
     "set terminal pngcairo size 520,360 font ',10' noenhanced" \
     "set output '[file join $plots coldstart.png]'" \
-    "set title 'Transistors, extracted core: cold start, coldstart bench at tt, 2.0 V peak'" \
+    "set title 'Transistors, extracted blocks: cold start, coldstart bench at tt, 2.0 V peak'" \
     "set xlabel 'time (us)'" \
     "set ylabel 'V'" \
     "set grid" \

@@ -53,7 +53,7 @@ unless a block's own configuration is named.
 | rr_bias | `cells/rr_bias.spice` | `benches/bias.sp`, `benches/biasstart.sp` | `layout/rr_bias.tcl` | bias_ibp (`signoff/rr_bias.toml`); bias_start, bias_start_mm, bias_ib_mm, bias_ok_mm, bias_ok_low | `doc/plots/rr_bias_layout.png` |
 | rr_pgmon | `cells/rr_pgmon.spice` | `benches/pgmon.sp`, `benches/pgth.sp` | `layout/rr_pgmon.tcl` | pgmon_rise (`signoff/rr_pgmon.toml`); pg_rise, pg_hyst | `doc/plots/rr_pgmon_layout.png`, `doc/plots/pgth.png` |
 | rr_por | `cells/rr_por.spice` | `benches/por.sp` | schematic | por_rise, por_fall, por_leak, por_held, por_ref_start, por_ref | |
-| rr_enin | `cells/rr_enin.spice` | `benches/enin.sp` | schematic | enin_pullup, enin_pullup_mm, enin_fall | |
+| rr_enin | `cells/rr_enin.spice` | `benches/enin.sp` | schematic | enin_pullup, enin_pullup_mm, enin_start, enin_fall | |
 | rr_clkin | `cells/rr_clkin.spice` | `benches/clkin.sp` | schematic | clk_rises, clk_falls, clk_edge | |
 | rr_lsw | `cells/rr_lsw.spice` | `benches/lsw.sp` | schematic | lsw_ron | |
 | rr_ctrl | `rtl/rr_ctrl.sv` | `rtl/rr_ctrl_tb.sv`, `rtl/logic_bench.sp` | `flow/` (stock ORFS) | logic_bench, logic_reset, flow_violations, flow_setup, flow_hold | `doc/plots/sequence.png` |
