@@ -22,7 +22,7 @@ let ipd_na = -isup * 1e9
 
 *--- run held low over the averaging window of parts/quiet.sp ----------------------
 * A run that ends before the window holds no samples there and reads 0.
-let inside  = time ge 80u
+let inside  = time ge tavg
 let filled  = vecmax(inside)
 let run_low = filled * (1 - vecmax(inside * (v(xdut.run) gt 0.5 * v(vst))))
 print ipd_na run_low

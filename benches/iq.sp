@@ -24,7 +24,7 @@ let iq_ua = -isup * 1e6
 * A macro whose bias never started draws little and passes on current alone,
 * so both must stay above half storage throughout. A run that ends before the
 * window holds no samples there and reads 0.
-let inside   = time ge 80u
+let inside   = time ge tavg
 let filled   = vecmax(inside)
 let act_held = filled * (1 - vecmax(inside * (v(xdut.act) lt 0.5 * v(vst))))
 let ok_held  = filled * (1 - vecmax(inside * (v(xdut.ok) lt 0.5 * v(vst))))

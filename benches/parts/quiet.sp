@@ -27,10 +27,12 @@ cen    en    0     1p
 xinpg  pg    0     0  vout  vout  pg_mcu   sky130_fd_sc_hd__inv_1
 xinrdy rdy   0     0  vout  vout  rdy_mcu  sky130_fd_sc_hd__inv_1
 
+.param tavg = 80u
+.csparam tavg = {tavg}
 .tran 100n 120u 0 200n
 
 .control
 save i(vsup)
 run
-meas tran isup avg i(vsup) from=80u to=120u
+meas tran isup avg i(vsup) from=$&tavg to=120u
 .endc
