@@ -163,7 +163,7 @@ Signal       Behaviour
 run          ``en`` and ``por_n``. Turns on the comparators' bias path and the clock input.
 act          ``run`` and ``ok``. Releases the comparators; cleared at once by ``run`` or ``ok``
              falling, which returns both PMOS gates to storage.
-ready        Set at the fourth ``clk`` rising edge after ``act``; cleared with ``act``.
+ready        Set at the fourth ``clk`` rising edge after ``act``; clear while ``act`` is low.
 pg           Kit latch: reset by ``por_n`` low, transparent while ``ready`` is high, held
              otherwise.
 rdy          ``ready`` and ``pg``, so that the pin falls with ``pg`` and never drives an MCU
@@ -424,7 +424,8 @@ Records too long for CI run the model at its tt parameters (``make records``, ke
 ``rtl/rr_ctrl.sv`` is synthesised to kit cells by ``rtl/synth.tcl`` for the transistor
 benches (``rtl/ctrl_spice.tcl`` writes its SPICE netlist). Its self-checking bench
 (``rtl/logic_bench.tcl``) runs the RTL and the gate netlist through a sequence and reset test in
-Icarus, then runs the RTL inside the Verilog-A model (``rtl/logic_bench.sp``) through cold
+Icarus, and through a power-on test in which ``por_n`` and ``en`` are low from before time zero
+and every output is sampled for unknowns every 100 ns, then runs the RTL inside the Verilog-A model (``rtl/logic_bench.sp``) through cold
 start, power-down with ``pg`` held, wake-up, a 1 us ``en`` pulse, loss of the input in
 power-down until the POR falls, and a POR while active, with 62 timed checks of the events of
 section 6. The kit's functional models give the two delay cells no delay, so this bench can

@@ -322,3 +322,15 @@ L2     ``loop`` and ``core``: reverse charge 18.5 to 31.1% against the 25% budge
 
 Still open: the unpowered pad clamp of M2, which no bench models, and the reverse charge of L2.
 They are listed in the pending list.
+
+10  Later findings
+==================
+
+The findings below came from later readings of the logic and the documents.
+
+=====  ================================================  ========  ================================================  ==========================================
+Id     Failing case                                      Severity  Fix                                               Covered by
+=====  ================================================  ========  ================================================  ==========================================
+F1     A reset held from time zero left the RTL's        minor     Counter and ``ready`` in kit flip-flops with a    ``logic``: Icarus power-on case (row
+       ``mon``, ``pg`` and ``rdy`` unknown                         level reset                                       logic_reset)
+=====  ================================================  ========  ================================================  ==========================================

@@ -246,5 +246,10 @@ Model              At 3 kHz the model's storage fell to    Switch resistance and
 Logic bench        ``mon`` fell with ``rdy`` in every      The kit's functional models give the    The bench checks that ``mon`` never
                    logic simulation                        delay cells no delay                    falls before ``rdy``; the delay is
                                                                                                    seen only in the transistor benches
+rr_ctrl RTL        With ``por_n`` and ``en`` low from      The counter's reset was coded on a      ``count`` and ``ready`` in kit
+                   before time zero, ``mon``, ``pg``,      falling ``act``, which a reset held     ``dfrtp_1`` cells, whose reset is a
+                   ``rdy`` and ``act`` stayed unknown      from time zero never gives. The kit     level; the power-on case stays in the
+                   until the first power-down (Icarus:     flip-flop's reset is a level, so the    Icarus bench (row logic_reset)
+                   16 failed checks, 4 unknown outputs)    gate netlist and silicon were correct
 =================  ======================================  ======================================  ======================================
 

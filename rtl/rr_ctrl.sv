@@ -16,7 +16,9 @@ module rr_ctrl (
 );
 
     logic [1:0] count;
+    logic [1:0] count_next;
     logic       ready;
+    logic       ready_next;
     logic       ready_late;
     logic       ready_mid;
 
@@ -32,17 +34,17 @@ module rr_ctrl (
 
     //--- wake-up counter -----------------------------------------------------
     // Storage sags below the monitor's threshold in power-down, so pg follows
-    // the monitor only from the fourth clk edge after act.
-    always_ff @(posedge clk or negedge act)
-        if (!act) begin
-            count <= 2'd0;
-            ready <= 1'b0;
-        end else begin
-            if (count != 2'd3)
-                count <= count + 2'd1;
-            if (count == 2'd3)
-                ready <= 1'b1;
-        end
+    // the monitor only from the fourth clk edge after act. The count stops
+    // at 3, and ready is set at the edge that finds it there.
+    assign count_next = {count[1] | count[0], count[1] | ~count[0]};
+    assign ready_next = ready | (count[1] & count[0]);
+
+    // Kit flip-flops, whose reset is a level. An always_ff on negedge act
+    // would miss a reset that holds act low from time zero and leave the RTL
+    // unknown until the first power-down; the silicon has no such state.
+    sky130_fd_sc_hd__dfrtp_1 count_low  (.CLK(clk), .D(count_next[0]), .RESET_B(act), .Q(count[0]));
+    sky130_fd_sc_hd__dfrtp_1 count_high (.CLK(clk), .D(count_next[1]), .RESET_B(act), .Q(count[1]));
+    sky130_fd_sc_hd__dfrtp_1 ready_flop (.CLK(clk), .D(ready_next),    .RESET_B(act), .Q(ready));
 
     //--- power-good latch ----------------------------------------------------
     // A kit latch with its own reset, so that POR clears pg directly and not
