@@ -21,8 +21,9 @@ xpor   vst    0     por_n  ib  rr_por
 xdut   vena   0     ib     enp  ens  rr_enin
 
 *--- en net and open-drain driver --------------------------------------------------
-* The driver turns off fast at toff, then turns on again slowly from ton so
-* that the falling threshold is seen on a slow edge.
+* The driver turns off fast at toff and its gate ramps up again from ton. Once
+* on, the driver pulls en down fast, so vt_fall_v is en's level as ens falls,
+* below the input's static falling threshold.
 vamen  enp    en    0
 cen    en     0     1p
 ileak  en     0     10n

@@ -110,7 +110,7 @@ ran.
 Parameter                               Conditions                      Min     Typ     Max     Unit  Source
 ======================================  ==============================  ======  ======  ======  ====  ==================================
 PCE                                     quiescent included              93.2    94.3    94.3    %     extracted blocks, pce
-Power-good from empty storage           ``en`` to its pull-up           41.2    61.3    71.3    us    extracted blocks, coldstart
+Power-good from empty storage           ``en`` to its pull-up                   61.3    71.3    us    extracted blocks, coldstart
 Storage error 60 us after ``en`` rises  settled power-down, release     0.04    0.07    0.25    %     extracted blocks, wake
                                         phase 0.625 of a period
 Active quiescent current                1.8 V, no input, no load                1.88            uA    extracted blocks, iq
@@ -127,7 +127,8 @@ Settled power-down storage              20 kohm load                    1.14    
 ``en`` pull-up current                  ``en`` held low                 85.2    112.5   152.1   nA    schematic, enin
 ``en`` pull-up current                  8 mismatch samples a corner     67.0            184.4   nA    schematic, enin
 ``en`` pull-up start                    8 samples, 2 us storage ramp    4.7             13.5    us    schematic, enin
-``en`` falling threshold                slow edge                       0.264   0.274   0.275   V     schematic, enin
+``en`` falling threshold                ``en`` pulled low by the        0.264   0.274   0.275   V     schematic, enin
+                                        driver, read as ``ens`` falls
 ``en`` release to ``ens``               1 pF and 10 nA on the pin       4.98    7.52    10.9    us    extracted blocks, wake
 Bias start after ``run``                1 us and 100 us storage ramps   0               1.36    us    extracted bias, biasstart
 Bias start after ``run``                0.9 and 1.14 V storage, 8       0.81            4.68    us    extracted bias, biasstart
@@ -141,14 +142,18 @@ Reverse charge against forward charge   4 mismatch samples              18.5    
 Dropout, storage at the restore         30 mV above the POR's fall      0.722   0.780   0.801   V     extracted blocks, dropout
 Dropout, ``vout`` while ``pg`` is low   MCU inputs clamped to ``vout``  28              31      mV    extracted blocks, dropout
 Load-switch on-resistance               storage at the corner's supply  26.3    30.2    39.2    ohm   schematic, lsw
-``clk`` edge, 20 to 80%                 three flip-flops                65      65      82      ps    schematic, clkin
+``clk`` edge, 20 to 80%                 three flip-flops, no wire load  65      65      82      ps    schematic, clkin
 ======================================  ==============================  ======  ======  ======  ====  ==================================
 
-The reverse charge misses the 25% that the design's budget allows (section 13); PCE holds at
-93% or more with it. The typical pg thresholds and ``en`` figures are the model bench's tt
-values from the same run (nominal device, no mismatch). After a dropout the source returned at
-every corner with no crowbar current, ``act`` and ``pg`` back and storage within 0.02% of its
-level before the drop.
+Power-good follows the fourth ``clk`` rising edge after ``act``, so the time moves in steps of
+one source period. The whole-macro benches run at ngspice's default charge tolerance
+(``chgtol``), so a kit flip-flop in them can change state with no ``clk`` edge. A slowly falling
+``en`` trips higher, at the input's static threshold of 0.36 V (ff_hot) to 0.46 V (ss_cold). The
+reverse charge misses the 25% that the design's budget allows (section 13); PCE holds at 93% or
+more with it. The typical pg thresholds and ``en`` figures are the model bench's tt values from
+the same run (nominal device, no mismatch). After a dropout the source returned at every corner
+with no crowbar current, ``act`` and ``pg`` back and storage within 0.02% of its level before
+the drop.
 
 6  Control sequence
 ===================
@@ -210,7 +215,8 @@ wake-up at 300 us, at 2.0 V peak and 100 kHz with the 20 kohm load.
 - At light load storage rises above the specification's 1.95 V. At ff_hot and 2.1 V peak its
   peak passes 1.95 V for loads above about 33 kohm and its mean for loads above about 70 kohm
   (``make lightload``, ``doc/runs/light_load.txt``: peak 1.934, 1.973, 1.987 and 1.995 V at 20,
-  50, 100 and 200 kohm).
+  50, 100 and 200 kohm). Storage also passes 1.95 V in a cold start at the top of the source
+  range, while the switch is open, and the switch closes onto it.
 - Storage outside 1.6 to 1.95 V and loads other than 20 kohm are not covered by the
   specification's rows. With storage at 1.0 V the load switch measures 105 ohm (ff_hot) and
   498 ohm (ss_cold) on the schematic (``make crossings``, ``doc/runs/crossings.txt``).
@@ -437,10 +443,11 @@ routes ``rr_ctrl`` on sky130hd in a 50 x 50 um die, repairing at the slow
 (``ss_n40C_1v60``) and fast (``ff_100C_1v95``) Liberty corners, the kit's nearest to the
 specification's 0 and 70 C, with a 5% derate. The clock is constrained at a 5 us period, twice
 the 100 kHz source, which covers a source above its range and a ``clk`` phase shortened by the
-clock input's hysteresis. Its 0.1 ns input transition covers ``rr_clkin``'s slowest edge, 82 ps
-(20 to 80%) at ss_cold with three flip-flops as load (row clk_edge). With storage at 1.0 V,
-below the slow Liberty's 1.60 V, that edge is 0.94 ns at ss_cold (``make crossings``, on the
-schematic): no Liberty of the kit reaches that supply, so the flow does not judge it. The
+clock input's hysteresis. Its 0.1 ns input transition is faster than ``rr_clkin``'s edge in the
+macro, where ``clk`` also carries 10 fF of wire, so the slack figures assume a sharper clock
+than the macro's. With storage at 1.0 V, below the slow Liberty's 1.60 V, that edge is 0.94 ns
+at ss_cold (no wire load) in ``make crossings``, on the schematic. No Liberty of the kit
+reaches that supply, so the flow does not judge it. The
 inputs from the analog blocks are asynchronous to ``clk`` and are bounded to 10 ns instead.
 The routed result has no routing, antenna, slew, capacitance or fanout violation, a worst
 setup slack of 5.989 ns and a worst hold slack of 0.206 ns over both corners (flow bench of

@@ -333,4 +333,7 @@ Id     Failing case                                      Severity  Fix          
 =====  ================================================  ========  ================================================  ==========================================
 F1     A reset held from time zero left the RTL's        minor     Counter and ``ready`` in kit flip-flops with a    ``logic``: Icarus power-on case (row
        ``mon``, ``pg`` and ``rdy`` unknown                         level reset                                       logic_reset)
+F2     Four datasheet statements held under fewer        minor     Power-good minimum withdrawn; ``en`` threshold,   Datasheet sections 5, 7 and 12;
+       conditions than they claimed                                ``clk`` edge and cold-start storage restated      README results
+                                                                   with their conditions
 =====  ================================================  ========  ================================================  ==========================================

@@ -17,9 +17,10 @@ create_clock -name clk -period $period [get_ports clk]
 set_clock_uncertainty -setup 0.5 [get_clocks clk]
 set_clock_uncertainty -hold  0.1 [get_clocks clk]
 
-# rr_clkin's slowest edge is its fall, 82 ps from 20% to 80% at ss_cold with
-# three flip-flops as load (row clk_edge). The kit's Liberty measures slew at
-# 20% and 80%.
+# rr_clkin's edge into three flip-flops with no wire load is 82 ps at worst
+# (20% to 80%, ss_cold, row clk_edge). In the macro clk also carries 10 fF of
+# wire, so this transition is sharper than the macro's clock. The kit's
+# Liberty measures slew at 20% and 80%.
 set_input_transition $clock_transition [get_ports clk]
 
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {

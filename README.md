@@ -76,7 +76,7 @@ every condition that the row names.
 |---|---|---|---|---|
 | pce, every corner, 1.9 to 2.1 V peak | at least 70% | 93.2% (ff_hot, 2.1 V) | 93.2 to 94.3% | met, extracted blocks |
 | pce_tt | at least 70% | 94.2% (2.1 V) | 94.2 to 94.3% | met, extracted blocks |
-| pg_time, power-good from empty storage | at most 300 us | 71.3 us (ss_cold, 1.9 V) | 41 to 71 us | met, extracted blocks |
+| pg_time, power-good from empty storage | at most 300 us | 71.3 us (ss_cold, 1.9 V) | up to 71 us; power-good follows the fourth `clk` rising edge after `act`, so the time moves in steps of one source period | met, extracted blocks |
 | wake, storage 60 us after enable, settled power-down, worst release phase | within 2% | 0.25% (ss_cold, 1.9 V) | 0.04 to 0.25% | met, extracted blocks |
 | pg_rise, 16 samples | 0.95 to 1.65 V | 1.463 V (ss_cold) | 1.167 to 1.463 V | met, extracted bias and monitor |
 | pg_hyst, 16 samples | 80 to 250 mV | 184 mV (ss_cold) | 146 to 184 mV | met, extracted bias and monitor |
