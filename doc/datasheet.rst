@@ -94,7 +94,7 @@ Load on pg, rdy                    1 pF each               MCU inputs on vout
 5  Electrical characteristics
 =============================
 
-The figures below are from the clean-clone CI run of commit 5f2800c (``.ci/run``, that is
+The figures below are from the clean-clone CI run of commit cc7cb03 (``.ci/run``, that is
 ``signoff run`` on ``signoff/rattle.toml``, ``rr_core.toml``, ``rr_bias.toml`` and
 ``rr_pgmon.toml``). Every whole-macro bench, and the pgth and biasstart block benches, run the
 netlists extracted from the drawn core, bias and monitor (capacitance only). The POR, enable
@@ -138,7 +138,7 @@ Bias to ``ok``                          1.14 V storage, 8 samples       2.11    
 Bias to ``ok``                          0.9 V storage, 8 samples        3.33            13.5    us    extracted bias, biasstart
 Comparator turn-on                      after forward current starts    48.6    51.0    54.4    ns    extracted core, core
 Comparator turn-off                     after the current reverses      428     464     496     ns    extracted core, core
-Reverse charge against forward charge   4 mismatch samples              18.5            31.1    %     extracted blocks, loop
+Reverse charge against forward charge   4 mismatch samples              18.7            31.1    %     extracted blocks, loop
 Dropout, storage at the restore         30 mV above the POR's fall      0.722   0.780   0.801   V     extracted blocks, dropout
 Dropout, ``vout`` while ``pg`` is low   MCU inputs clamped to ``vout``  28              31      mV    extracted blocks, dropout
 Load-switch on-resistance               storage at the corner's supply  26.3    30.2    39.2    ohm   schematic, lsw
@@ -147,13 +147,16 @@ Load-switch on-resistance               storage at the corner's supply  26.3    
 
 Power-good follows the fourth ``clk`` rising edge after ``act``, so the time moves in steps of
 one source period. The whole-macro benches run at ngspice's default charge tolerance
-(``chgtol``), so a kit flip-flop in them can change state with no ``clk`` edge. A slowly falling
-``en`` trips higher, at the input's static threshold of 0.36 V (ff_hot) to 0.46 V (ss_cold). The
-reverse charge misses the 25% that the design's budget allows (section 13); PCE holds at 93% or
-more with it. The typical pg thresholds and ``en`` figures are the model bench's tt values from
-the same run (nominal device, no mismatch). After a dropout the source returned at every corner
-with no crowbar current, ``act`` and ``pg`` back and storage within 0.02% of its level before
-the drop.
+(``chgtol``), so a kit flip-flop in them can change state with no ``clk`` edge. In the run
+above, the coldstart run at ff_hot and 1.9 V peak set ``ready`` at the second ``clk`` edge after
+``act`` (power-good at 31.2 us), because ``count_1`` changed state at a falling edge. The same
+deck with ``chgtol=1e-16`` sets it at the fourth edge, at 51.2 us. A slowly falling ``en`` trips
+higher, at the input's static threshold of 0.36 V (ff_hot) to 0.46 V (ss_cold). The reverse
+charge misses the 25% that the design's budget allows (section 13); PCE holds at 93% or more
+with it. The typical pg thresholds and ``en`` figures are the model bench's tt values from the
+same run (nominal device, no mismatch). After a dropout the source returned at every corner with
+no crowbar current, ``act`` and ``pg`` back and storage within 0.02% of its level before the
+drop.
 
 6  Control sequence
 ===================
@@ -228,9 +231,9 @@ wake-up at 300 us, at 2.0 V peak and 100 kHz with the 20 kohm load.
 8  Typical curves
 =================
 
-The transistor curves below were written by ``make plots`` from the figures of the CI run of
-section 5 and from bench runs at tt and 2.0 V peak with the drawn blocks extracted, on the same
-tree. The model's curves were written by ``make records`` at the model's tt parameters of an
+The transistor curves below were written by ``make plots`` from the figures of the clean-clone
+CI run of commit 5f2800c and from bench runs at tt and 2.0 V peak with the drawn blocks
+extracted, on that tree. The logic was recoded after it, with the same cells and function. The model's curves were written by ``make records`` at the model's tt parameters of an
 earlier tree, before this release's changes to the bias and the POR, and were not rerun. Each
 plot's title says which.
 
@@ -427,16 +430,16 @@ Records too long for CI run the model at its tt parameters (``make records``, ke
 12  Control logic
 =================
 
-``rtl/rr_ctrl.sv`` is synthesised to kit cells by ``rtl/synth.tcl`` for the transistor
-benches (``rtl/ctrl_spice.tcl`` writes its SPICE netlist). Its self-checking bench
+``rtl/rr_ctrl.sv`` is synthesised to kit cells by ``rtl/synth.tcl`` for the transistor benches
+(``rtl/ctrl_spice.tcl`` writes its SPICE netlist). Its self-checking bench
 (``rtl/logic_bench.tcl``) runs the RTL and the gate netlist through a sequence and reset test in
 Icarus, and through a power-on test in which ``por_n`` and ``en`` are low from before time zero
-and every output is sampled for unknowns every 100 ns, then runs the RTL inside the Verilog-A model (``rtl/logic_bench.sp``) through cold
-start, power-down with ``pg`` held, wake-up, a 1 us ``en`` pulse, loss of the input in
-power-down until the POR falls, and a POR while active, with 62 timed checks of the events of
-section 6. The kit's functional models give the two delay cells no delay, so this bench can
-check only that ``mon`` never falls before ``ready``; the transistor benches (wake, enpulse) carry
-the cells' real delay.
+and every output is sampled for unknowns every 100 ns, then runs the RTL inside the Verilog-A
+model (``rtl/logic_bench.sp``) through cold start, power-down with ``pg`` held, wake-up, a 1 us
+``en`` pulse, loss of the input in power-down until the POR falls, and a POR while active, with
+62 timed checks of the events of section 6. The kit's functional models give the two delay cells
+no delay, so this bench can check only that ``mon`` never falls before ``ready``; the transistor
+benches (wake, enpulse) carry the cells' real delay.
 
 The stock OpenROAD flow (``flow/run.tcl``, ``flow/config.mk``, ``flow/rr_ctrl.sdc``) places and
 routes ``rr_ctrl`` on sky130hd in a 50 x 50 um die, repairing at the slow
@@ -450,7 +453,7 @@ at ss_cold (no wire load) in ``make crossings``, on the schematic. No Liberty of
 reaches that supply, so the flow does not judge it. The
 inputs from the analog blocks are asynchronous to ``clk`` and are bounded to 10 ns instead.
 The routed result has no routing, antenna, slew, capacitance or fanout violation, a worst
-setup slack of 5.989 ns and a worst hold slack of 0.206 ns over both corners (flow bench of
+setup slack of 5.998 ns and a worst hold slack of 0.190 ns over both corners (flow bench of
 the CI run). The flow adds output buffers for the 1 pF loads, so its netlist differs from the
 one that the transistor benches simulate.
 
@@ -466,7 +469,7 @@ list and is not a sign-off; ``rr_bias.toml`` and ``rr_pgmon.toml`` end in SIGNOF
 ==========================  ==========  ============================  ===========================
 Row                         Limit       Measured                      Status
 ==========================  ==========  ============================  ===========================
-rev_charge (loop)           25%         18.5 to 31.1%                 missed, three attempts
+rev_charge (loop)           25%         18.7 to 31.1%                 missed, three attempts
 core_qrev (core alone)      25%         23.7 to 28.1%                 missed, three attempts
 ==========================  ==========  ============================  ===========================
 
@@ -476,9 +479,14 @@ timing copy sized at a tenth of its width in the schematic and the layout script
 model_t_ok, a figure of the model), a free-running wake-up counter in ``rtl/rr_ctrl.sv`` (row
 logic_bench) and the monitor's divider tap taken one unit off (LVS of the monitor). The other
 open items of ``signoff/pending`` are the behaviour below 10 kHz (section 7), the ``en`` pad
-clamp that no bench models, the load switch's resistance at 1.0 V storage, and the clearing of
+clamp that no bench models, the load switch's resistance at 1.0 V storage, the clearing of
 ``act`` by ``ok`` in a dropout, which no transistor run reaches before the POR's falling
-threshold.
+threshold, and the whole-macro benches' default charge tolerance, at which a flip-flop of the
+logic can change state with no ``clk`` edge (section 5).
 
-The CI run took 27 min 48 s on 8 cores and 196 CPU minutes. ``doc/runs/ci_cpu.txt`` gives
-the CPU minutes of each bench, from the run folders of that run.
+The CI run took 44 min 38 s on 8 cores and 312 CPU minutes, against 196 CPU minutes for the
+run of commit 5f2800c. The core bench, which simulates no logic, took 1.5 times as long as in
+that run, and the pce bench at tt took the same CPU time on both trees run side by side, so
+the change did not raise the cost. It is over the 200-minute budget of a
+2-core machine. ``doc/runs/ci_cpu.txt`` gives the CPU minutes of each bench, from the run
+folders of that run.

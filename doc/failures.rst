@@ -174,7 +174,7 @@ rr_pgmon           Rising threshold 37 mV higher at        The drawn units fall 
 3  Simulation
 ==============
 
-The failure below was in the simulation of the whole macro, not in a block.
+The failures below were in the simulation of the whole macro, not in a block.
 
 =================  ======================================  ======================================  ======================================
 Where              Symptom                                 Cause                                   Fix
@@ -184,6 +184,11 @@ whole macro        random clock and comparator edges       2 to 50 ns steps acro
                    (one PCE run read 105%)                 and the kit cells' plain netlists have  benches, kit cells with their extracted
                                                            no junction capacitance, so a latch     capacitance; ``act_drops`` is printed
                                                            could settle in its other state         and held to 0
+rr_ctrl in the     coldstart at ff_hot, 1.9 V peak set     ngspice accepted the step at its        Open (pending flipflop-chgtol): the
+whole macro        ``ready`` at the second ``clk`` edge    default ``chgtol``, and ``count_1``     same deck with ``chgtol=1e-16`` counts
+                   after ``act`` (pg at 31.2 us); on the   changed state at a falling ``clk``      four edges (51.2 us)
+                   earlier netlist order, tt at 2.1 V set  edge
+                   it at the third edge (41.2 us)
 =================  ======================================  ======================================  ======================================
 
 4  Benches

@@ -62,7 +62,7 @@ unless a block's own configuration is named.
 
 ## 3  Results
 
-The figures below are from `.ci/run` on a clean clone of commit 5f2800c (`signoff run` on
+The figures below are from `.ci/run` on a clean clone of commit cc7cb03 (`signoff run` on
 `signoff/rattle.toml`, `rr_core.toml`, `rr_bias.toml` and `rr_pgmon.toml`). In every
 whole-macro bench, and in the pgth and biasstart block benches, the core, the bias and the
 monitor are the netlists extracted by Magic from their drawn layouts (capacitance only). The
@@ -87,10 +87,10 @@ every condition that the row names.
 | bias_start | at most 10 us | 1.36 us (ss_cold, 1 us ramp) | 0 to 1.36 us | met, extracted bias |
 | model_pce, model less transistors, tt, 100 kHz, 2.0 V | at most 3 points | 1.09 points | | met, model and extracted blocks |
 | logic_bench, failed checks inside the model | 0 | 0 of 62 co-simulation checks and the Icarus sequences | | met |
-| logic_reset, unknown outputs after reset | 0 | 0 | | met, Icarus, RTL and kit-cell netlist |
+| logic_reset, unknown outputs after reset, also with `por_n` and `en` low from before time zero | 0 | 0 | | met, Icarus, RTL and kit-cell netlist |
 | flow_violations | 0 | 0 | | met, routed |
-| flow_setup, slow and fast, 5% derate | at least 0 ns | 5.989 ns | | met, routed |
-| flow_hold, same | at least 0 ns | 0.206 ns | | met, routed |
+| flow_setup, slow and fast, 5% derate | at least 0 ns | 5.998 ns | | met, routed |
+| flow_hold, same | at least 0 ns | 0.190 ns | | met, routed |
 
 The three drawn blocks pass the kit's KLayout DRC deck and Magic's full rules with no error,
 and netgen matches each to its schematic. Each has its own configuration with one row measured
@@ -107,10 +107,13 @@ The project's own rows (POR and its reference, enable pull-up and its start over
 clock edges, bias start from 0.9 and 1.14 V over mismatch, the state behind the quiescent
 currents, power-down storage and drift, power-good hold, crowbar currents, enable pulses,
 dropout and recovery, reverse charge, load switch, the model's wake-up record and `ok` delay)
-are given in the datasheet's electrical characteristics. All are met except rev_charge (18.5 to
+are given in the datasheet's electrical characteristics. All are met except rev_charge (18.7 to
 31.1% against 25%, pending after three attempts). The five planted faults were caught.
-`.ci/run` took 27 min 48 s on 8 cores and 196 CPU minutes (commit 5f2800c); the CPU minutes of
-each bench are in [doc/runs/ci_cpu.txt](doc/runs/ci_cpu.txt).
+`.ci/run` took 44 min 38 s on 8 cores and 312 CPU minutes (commit cc7cb03), against 196 CPU
+minutes for the run of 5f2800c. The core bench, which simulates no logic, took 1.5 times as
+long as in that run, and the pce bench at tt took the same CPU time on both trees run side by
+side, so the change did not raise the cost. It is over the 200-minute budget of a
+2-core machine. The CPU minutes of each bench are in [doc/runs/ci_cpu.txt](doc/runs/ci_cpu.txt).
 
 ## 4  Build and test
 
