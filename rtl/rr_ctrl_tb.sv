@@ -202,12 +202,13 @@ module rr_ctrl_tb;
         end
     end
 
-    task automatic expect_on(input logic run_, mon_, act_, pg_, rdy_, input string when);
-        check(on_run, run_, {"run ", when});
-        check(on_mon, mon_, {"mon ", when});
-        check(on_act, act_, {"act ", when});
-        check(on_pg,  pg_,  {"pg ",  when});
-        check(on_rdy, rdy_, {"rdy ", when});
+    task automatic expect_on(input logic want_run, want_mon, want_act, want_pg, want_rdy,
+                             input string when);
+        check(on_run, want_run, {"run ", when});
+        check(on_mon, want_mon, {"mon ", when});
+        check(on_act, want_act, {"act ", when});
+        check(on_pg,  want_pg,  {"pg ",  when});
+        check(on_rdy, want_rdy, {"rdy ", when});
     endtask
 
     initial begin : power_on_sequence

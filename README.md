@@ -109,11 +109,10 @@ currents, power-down storage and drift, power-good hold, crowbar currents, enabl
 dropout and recovery, reverse charge, load switch, the model's wake-up record and `ok` delay)
 are given in the datasheet's electrical characteristics. All are met except rev_charge (18.7 to
 31.1% against 25%, pending after three attempts). The five planted faults were caught.
-`.ci/run` took 44 min 38 s on 8 cores and 312 CPU minutes (commit cc7cb03), against 196 CPU
-minutes for the run of 5f2800c. The core bench, which simulates no logic, took 1.5 times as
-long as in that run, and the pce bench at tt took the same CPU time on both trees run side by
-side, so the change did not raise the cost. It is over the 200-minute budget of a
-2-core machine. The CPU minutes of each bench are in [doc/runs/ci_cpu.txt](doc/runs/ci_cpu.txt).
+`.ci/run` took 44 min 38 s on 8 cores and 312 CPU minutes (commit cc7cb03), over the
+200-minute budget of a 2-core machine. The datasheet's verification status compares it with
+the run of 5f2800c, and the CPU minutes of each bench are in
+[doc/runs/ci_cpu.txt](doc/runs/ci_cpu.txt).
 
 ## 4  Build and test
 
